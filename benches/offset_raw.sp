@@ -1,0 +1,20 @@
+offset_raw: ldo_core in closed loop at the zero-shift code
+.include $ROOT/spice/ldo_core.sp
+.include $ROOT/benches/core_pins.inc
+.param b0=0 b1=0 b2=0 b3=0 b4=1 hb=1 cb=0
+VIN vin 0 {vdd}
+VREFS vrefs 0 0.5
+RREF vrefs vref 10k
+XC vin 0 vout fb fb vref vref v1 vd t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb cal calb v1rst v1rstb v1holdb passoff passon enb ibc ldo_core
+* 1 mA load, folded back below 0.1 V so the operating point cannot sit at a negative output
+BLOAD vout 0 I=1m*tanh(max(v(vout),0)/0.05)
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+save v(vout) v(vref) v(xc.xea.ina)
+op
+let offset = (v(vref)-v(xc.xea.ina))*1000
+echo "offset_mv = $&offset"
+echo "vout_v = $&v(vout)"
+.endc
+.end

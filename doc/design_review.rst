@@ -1,0 +1,112 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete
+cases by hand from the requirements, the plan and the kit's model files, and nothing was simulated in
+the review. A second reading of the plan added cases 12 and 13. Each case below was fixed in the plan
+or the design, and the last column names the run that covers it. Where that run still misses, the
+miss is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - A PMOS follower driving the pass gate stops at V2 + VSG, so at slow_cold, 50 mA and
+       VIN = 1.43 V the pass channel drops about 345 mV. An NMOS follower stops at VIN - 1 V, so at
+       fast_hot, 3.3 V and 100 uA the pass cannot turn off.
+     - serious
+     - The buffer pulls VG up with a VIN-referenced PMOS mirror and down with a self-cascoded NMOS
+       current, so VG reaches from a few mV to VIN - 0.1 V.
+     - ``dropout`` at slow_cold prints VG at the 2% point; ``stab`` and ``psr`` at fast_hot and
+       3.3 V regulate at 100 uA and 1 mA.
+   * - 2
+     - V2 and VG follow only half of the VIN ripple, so PSR at 1 kHz is near 33 dB; the PSR bench
+       fed the core from ideal bias currents.
+     - serious
+     - VG follows VIN through the PMOS pull-up and the high-impedance pull-down; the bias block is
+       inside ``ldo_core``.
+     - ``psr`` at every corner and VIN; ``stab`` prints k = 1 - vG/vIN at 1 kHz.
+   * - 3
+     - A 50 mA/us edge empties 200 pF by 200 mV in 40 ns; a 2 V/us gate slew gives about 0.8 V of
+       undershoot, worse at fast_hot where the MIM capacitance is 0.9 of nominal.
+     - serious
+     - A capacitively coupled fast path: Cf from VOUT drives a PMOS into the pull-down's mirror and
+       an NMOS into the pull-up's mirror, so either edge adds gate current that grows with the
+       step, with 2 uA idle. The row is still missed and stays pending.
+     - ``loadstep`` with 0 and 100 pF external, printing the charge deficit and the VG movement in
+       the first 50 ns.
+   * - 4
+     - With both compensation capacitors returning to the first stage, gain2 and the pass form a
+       nearly undamped pole pair at light load, and the loop gain crosses unity again.
+     - serious
+     - Nested Miller compensation: an inner Miller capacitor from VOUT to VG (9.6 pF), a degenerated
+       gain2 with a low transconductance, and the outer Cm with Rm and the split-length Cc.
+     - ``stab`` at 100 uA to 50 mA with 0 and 100 pF, printing the gain margin and the largest
+       loop gain beyond three times the crossing.
+   * - 5
+     - With the half-LSB cell adding to a code step, the search residual always lies between 0.5
+       and 1.5 LSB.
+     - serious
+     - The half cell shifts opposite to a code step; the zero shift is code 16 with the half cell
+       on, so the residual stays within 0.5 LSB.
+     - The search test in ``tests/search`` sweeps the offset over +-16 LSB in 0.05 LSB steps;
+       ``enable`` with 20 samples.
+   * - 6
+     - EN before VIN lets calibration run at a VIN too low to decide; VIN before VDDD leaves every
+       level shifter with both outputs high and shorts VREF; EN tied high starts the logic unknown.
+     - serious
+     - ``supgood`` watches VIN and VDDD; while it is low every up shifter is forced to its off side
+       and the controller is held in OFF.
+     - Supply-order runs of the whole circuit in ``tests/supply``.
+   * - 7
+     - The class-AB pull-down fights the pass-off clamp during calibration and drags VG down; at
+       the start of the ramp VG falls at 15 V/us.
+     - serious
+     - PASSOFF switches the pull-down's mirror off and ties VG to VIN; V1 is held high in
+       SS_RESET and V1, V2 and VG are released together.
+     - ``enable`` prints the output peak after enable; the supply-order runs bound the highest
+       output at 1.212 V.
+   * - 8
+     - A voltage-only break between FB_TAP and FB hides the pole of the divider with the FB gate.
+     - serious
+     - Tian's method (voltage and current injection) at the FB_TAP/FB break.
+     - ``stab``; small-step transients at 100 uA, 1 mA and 50 mA were run while designing (see
+       the design failure notes, Regulation loop).
+   * - 9
+     - The offset budget summed to exactly 1.00 mV at the top of the LSB window, and the comparator
+       term was referred through the wrong gain.
+     - serious
+     - Four clocks a bit (2 us of integration), a comparator with 3 sigma at most 5 mV, a dummy on
+       the V1 reset switch, an LSB of 1.04 to 1.15 mV.
+     - ``trimdac`` (LSB from the spans); the calibration step run in ``tests/calibration``;
+       ``enable`` with 20 samples.
+   * - 10
+     - "Keep a bit when it moves V1 towards VD" cannot be observed, since V1 starts each trial at VD.
+     - minor
+     - Fixed conventions: DAC direction, comparator sense, keep rule and zero-shift code.
+     - The search test with offsets of both signs and codes 0, 15, 16 and 31.
+   * - 11
+     - A 1 ohm wire load drops 50 mV at 50 mA against a 40 mV budget.
+     - minor
+     - At most 0.6 ohm of metal in the power path; the pass model's own series resistance is
+       counted in the channel budget.
+     - ``dropout`` at slow_cold with the wire loads in place.
+   * - 12
+     - A single supply-monitor trip near 1.6 V shuts the regulator down before the dropout point,
+       and the dropout bench on ``ldo_core`` does not see it.
+     - serious
+     - ``supgood`` has a rising trip of 1.55 to 1.75 V and a falling trip below 1.40 V.
+     - ``supgood_tb``; dropout of the whole circuit in RUN is still open and listed.
+   * - 13
+     - With the first down-shifter inverter on VIN, removing VIN lets the controller leave reset
+       and raise READY with no output.
+     - serious
+     - Both down-shifter inverters run from VDDD and a weak pull-down holds the input low without
+       VIN.
+     - ``lshift_tb`` with VIN at 0 V; supply-order runs check that READY stays low without VIN.

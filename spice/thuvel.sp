@@ -1,0 +1,47 @@
+* Thuvel regulator with its sequencer
+.include $ROOT/spice/ldo_core.sp
+.include $ROOT/spice/ctrl_cosim.sp
+
+.subckt thuvel VIN VSS VOUT VDDD VREF CLK EN READY TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
+
+* REGULATION LOOP
+XCORE VIN VSS VOUT FB FB REFI VREF V1 VD T0 T1 T2 T3 T4 T0B T1B T2B T3B T4B
++ HALF HALFB CAL CALB V1RST V1RSTB V1HOLDB PASSOFF PASSON ENB IBIASC ldo_core
+
+* SOFT-START AND CALIBRATION
+XSS VIN VSS VREF REFI SSGND SSFREE SSBYP softstart
+XCMP VIN VSS V1 VD STROBE CMPH CALB IBIASC comp
+
+* SUPPLY MONITOR
+XSG VIN VDDD VSS VREF RSTBH supgood
+
+* DOWN SHIFTERS
+XDNR VIN VDDD VSS RSTBH RSTBD lshift_dn
+XDNC VIN VDDD VSS CMPH CMPD lshift_dn
+
+* SEQUENCER
+XCTRL VDDD VSS CLK EN RSTBD CMPD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 HALFD CALD V1RSTD
++ V1HOLDD STROBED SSFREED SSBYPD PASSOND BIASOND READY ctrl_cosim
+
+* UP SHIFTERS
+XUP0 VDDD VIN VSS RSTBH TRIM0 T0 T0B lshift_up
+XUP1 VDDD VIN VSS RSTBH TRIM1 T1 T1B lshift_up
+XUP2 VDDD VIN VSS RSTBH TRIM2 T2 T2B lshift_up
+XUP3 VDDD VIN VSS RSTBH TRIM3 T3 T3B lshift_up
+XUP4 VDDD VIN VSS RSTBH TRIM4 T4 T4B lshift_up
+XUPH VDDD VIN VSS RSTBH HALFD HALF HALFB lshift_up
+XUPC VDDD VIN VSS RSTBH CALD CAL CALB lshift_up
+XUPR VDDD VIN VSS RSTBH V1RSTD V1RST V1RSTB lshift_up
+XUPV VDDD VIN VSS RSTBH V1HOLDD V1HOLD V1HOLDB lshift_up
+XUPS VDDD VIN VSS RSTBH STROBED STROBE STROBEB lshift_up
+XUPF VDDD VIN VSS RSTBH SSFREED SSFREE SSGND lshift_up
+XUPB VDDD VIN VSS RSTBH SSBYPD SSBYP SSBYPB lshift_up
+XUPP VDDD VIN VSS RSTBH PASSOND PASSON PASSOFF lshift_up
+XUPE VDDD VIN VSS RSTBH BIASOND BIASON ENB lshift_up
+
+* WIRE LOADS
+CWREFI REFI VSS 20f
+CWV1 V1 VSS 10f
+CWVD VD VSS 10f
+CWFB FB VSS 10f
+.ends thuvel

@@ -1,0 +1,66 @@
+# Design failures
+
+Each entry gives what failed, its cause and its fix. Figures come from the bench named with them, at tt
+unless another corner is named.
+
+## Regulation loop
+
+- **Oscillation at 100 uA and 1 mA.** A small load step at 100 uA (the development small-step transient)
+  rang at about 1.8 us and never settled, although the Tian loop gain at the FB break showed 124 degrees.
+  Cause: the first compensation put a 5.4 pF Cc into the split node and left VG as a high-impedance node
+  with 18 pF of pass gate. The local loop through Cc (VOUT, VX, V1, VG, VOUT) held two low poles and was
+  unstable by itself, which a break at FB does not show. Fix: nested Miller compensation. An inner Miller
+  capacitor of 9.6 pF from VOUT to VG, the outer Cm of 5.8 pF with Rm of 104k, Cc cut to 0.6 pF, and a
+  degenerated gain2 at 2 uA so that its transconductance keeps the VG and VOUT pair damped. The same
+  transient then settled at 100 uA, 1 mA and 50 mA.
+- **Larger Cm peaked the loop at 50 mA.** With Cc alone the loop hugged 0 dB from 1 to 7 MHz, and adding
+  Cm without Rm raised a peak above 0 dB near 6 MHz at 50 mA. Cause: the outer Miller path formed a
+  resonance with the VG and VOUT pair. Fix: the nested Miller scheme above, with Rm raised to 104k, which
+  moved the light-load margin from 29 to 50 degrees in the development scans.
+- **Strong-inversion load collapsed the input pair.** A 1 um wide load (to cut its mismatch) raised VD to
+  1.24 V, above the pair's common source at a 0.5 V input, and the operating point sat at VOUT = 0.
+  Fix: the 4 um wide load, VD near 0.91 V.
+- **Operating point at a negative output.** With an ideal 1 mA current-source load the operating point
+  converged to VOUT = -17 V with the pass off. Cause: an ideal sink has a solution at any output voltage.
+  Fix: every bench load folds back below 0.1 V (a tanh of VOUT), which leaves 1.2 V untouched.
+
+## Trim DAC
+
+- **LSB too large.** The first DAC gave spans of 25.4 mV, an LSB of 1.64 mV against the window of
+  1.04 to 1.15 mV (``trimdac``). Cause: the pair's gm in weak inversion is lower than the estimate
+  (slope factor near 1.6 with the hv device). Fix: the unit reference raised from 32 to 48 devices, unit
+  current 21 nA, spans 16.8 mV.
+
+## Load step
+
+The load-step row (200 mV) is missed. Three attempts are recorded, at tt with no external capacitor:
+
+1. Baseline nested Miller loop: 507 mV undershoot, 457 mV overshoot (``loadstep``). The output fell 270 mV
+   in the first 60 ns while the pull-down could slew VG at only 0.2 V/us.
+2. Inner Miller capacitor raised from 9.6 to 19 pF so that VOUT drags VG harder: 496 mV. Cause of the
+   small gain: the coupling moves VG by the same share of the dip either way.
+3. A capacitively coupled fast path: 2 pF from VOUT into a PMOS that adds to the pull-down's mirror input
+   and into an NMOS that adds to the pull-up's, each idling at 2 uA: 252 mV (259 mV with 100 pF external).
+   A first version had its bias port left open and did nothing. Found from its bias node at 0 V.
+
+Cf into the self-cascode split node of the pull-down had no effect, because the triode lower device
+takes most of the injected current.
+
+## Bias
+
+- **Output resistance of the first self-cascodes.** 0.5 um upper devices moved ITAIL 7 %/V. Fix: upper
+  devices of 2 um (NMOS) and 1 um (PMOS) at 16 and 40 times the lower W/L, 0.2 to 0.7 % at 1.4 V.
+- **Core current 8 % low** with six 50 um segments. Fix: eleven 25 um segments, the unit resistor made of
+  39 of the same segment.
+- **Start-up stuck at nanoamperes** (t_start 80 us in ``startup``). Cause: the kick was released by a PMOS
+  on VP while VN, loaded by several pF, was still near 0 V. Fix: the flag is cleared by an NMOS on VN,
+  preset by ENB and lifted by a 100 fF capacitor when VIN ramps with ENB low.
+- **Smaller upper device on N2** to cut the 1 kHz supply sensitivity of IBIAS2 and IBIAS3 (0.019 to
+  0.016 uA/V) made the DC change at 1.4 V worse (0.23 to 0.78 %) and was reverted.
+
+## Controller and its tests
+
+- **Reset check read unknown outputs at time zero.** An rstb declared low creates no negedge event in
+  Icarus, so the asynchronous reset never fired before the first clock. The test drives rstb from 1 to 0.
+- **vlnggen names the library after a .v source.** With .sv sources the library came out as ``.so``.
+  The make fragment renames it after the build.
