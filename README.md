@@ -31,7 +31,25 @@ estimated wire loads in every netlist. The typical column is the tt corner (2.5 
 column is the worst over tt, slow_cold (ss, 1.8 V, -20 C) and fast_hot (ff, 3.3 V, 85 C), and over 20
 fixed-seed mismatch samples where the row has them.
 
-RESULTS_TABLE
+Figures were made by `signoff run signoff/thuvel.toml` (SIGNOFF OPEN) in this tree.
+
+| figure | limit | typical (tt) | worst over corners and samples | from |
+|---|---|---|---|---|
+| output after enable, 1 mA | 1.188 to 1.212 V | 1.2012 V | 1.2010 V (slow_cold) | schematic, `enable` |
+| enable to within 1% | at most 200 us | 87.9 us | 99.1 us (slow_cold) | schematic, `enable` |
+| offset after trim, magnitude | at most 1 mV | 0.73 mV (worst of 20 samples) | 0.76 mV (fast_hot) | schematic, `enable`, 20 samples a corner |
+| offset before trim, 3 sigma | reported | 2.39 / 2.50 mV | | schematic, `offset_raw`, 20 samples at tt |
+| trim span above / below the zero-shift code | at least 16 mV | 17.09 / 17.09 mV | 16.75 mV (slow_cold) | schematic, `trimdac` |
+| phase margin, 100 uA to 50 mA, 0 and 100 pF | at least 45 deg | 55.9 deg | 53.1 deg (fast_hot, 100 uA, 100 pF) | schematic, `stab` (Tian) |
+| bias start-up | at most 20 us | 4.5 us | 5.4 us (slow_cold) | schematic, `startup` |
+| dropout at 50 mA, slow and cold | at most 250 mV | | 144 mV (slow_cold) | schematic, `dropout` |
+| PSR at 1 kHz, 1 mA, 1.8 to 3.3 V | at least 50 dB | 88.8 dB | 86.4 dB (fast_hot, 1.8 V) | schematic, `psr` |
+| PSR at 100 kHz (stretch) | at least 28 dB | 15.7 dB | 12.9 dB (slow_cold, 1.8 V) | schematic, `psr`, missed |
+| load step 100 uA to 50 mA, 1 us edges | at most 200 mV | 263 to 270 mV | 309 mV (fast_hot, 100 pF) | schematic, `loadstep`, missed |
+| load step (stretch) | at most 120 mV | 263 to 270 mV | 309 mV | schematic, `loadstep`, missed |
+| quiescent current, 100 uA load, 2.5 V | at most 90 uA | 39.5 uA | | schematic, `iq` |
+| model against transistors, undershoot | at most 15 % | | | not built |
+| logic bench, reset test, flow | 0 failures, 100 cases, 0 unknown, 0 violations, no negative slack | | | not built |
 
 ## Tools
 
@@ -72,4 +90,8 @@ list:
 
 ## Status
 
-PENDING_TEXT
+The whole regulator regulates at every corner on transistors with its sequencer. `signoff run` ends
+with SIGNOFF OPEN: every miss is on the pending list. The load-step row is missed by 60 to 110 mV
+after three attempts recorded in the design failure notes (Load step). The real-number model, the logic
+bench with its reset test and flow, the drawn error amplifier, the datasheet and three of the four
+planted faults are not built yet and are listed in `signoff/pending`.
