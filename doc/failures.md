@@ -64,3 +64,21 @@ takes most of the injected current.
   Icarus, so the asynchronous reset never fired before the first clock. The test drives rstb from 1 to 0.
 - **vlnggen names the library after a .v source.** With .sv sources the library came out as ``.so``.
   The make fragment renames it after the build.
+
+## Comparator and supply monitor
+
+- **False good on a 100 us VIN ramp (1.54 V).** The monitor's output sat on the good side while its
+  mirror was still uncharged, and the hysteresis latched the glitch. Fix: the output is taken on the side
+  that wins when the supply is bad.
+- **RSTB pulse at VIN 0.75 to 1.0 V.** As the bias woke, the second stage's pull-up came up before the
+  starved first stage could pull it down. Fix: each comparator ends in a current comparison, and a trickle
+  sink holds the internal nodes at their bad state.
+- **VREF threshold at 0.467 V at fast_hot.** Too close to 0.5 V. Fix: the tap lowered from 0.35 to
+  0.32 VDDD.
+- **Comparator operating point failed.** A floating tail in the disabled comparator stopped convergence.
+  Fix: the tail is pulled to VSS while disabled.
+- **Comparator drew 40 to 120 nA with ENB high.** The load nodes floated. Fix: they are pulled low while
+  disabled.
+- **Comparator bias starved at slow_cold.** The series switch on IBIAS dropped 0.8 V. Fix: a wider switch.
+- **Longer comparator loads** to cut mismatch pushed the input pair into triode at 0.3 V common mode and
+  gave wrong decisions. They were kept at 2/16, and the latch mirror was doubled instead.
