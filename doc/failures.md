@@ -81,4 +81,5 @@ takes most of the injected current.
   disabled.
 - **Comparator bias starved at slow_cold.** The series switch on IBIAS dropped 0.8 V. Fix: a wider switch.
 - **Longer comparator loads** to cut mismatch pushed the input pair into triode at 0.3 V common mode and
-  gave wrong decisions. They were kept at 2/16, and the latch mirror was doubled instead.
+  gave wrong decisions. They were kept at 2/16. A later cut that doubles the latch mirror is not
+  committed, because it came after the full sign-off run.
