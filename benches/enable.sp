@@ -17,10 +17,10 @@ set num_threads=1
 * KLU and a looser reltol keep the whole-circuit run near a minute; the start is a power-on from zero
 option method=gear reltol=1e-3 klu
 save v(vout) v(vref) v(xdut.refi) v(xdut.xcore.xea.ina) v(ready) v(tr0) v(tr1) v(tr2) v(tr3) v(tr4)
-tran 50n 170u 0 100n uic
-meas tran vfinal avg v(vout) from=160u to=170u
+tran 50n 160u 0 100n uic
+meas tran vfinal avg v(vout) from=150u to=160u
 let offv = v(xdut.refi)-v(xdut.xcore.xea.ina)
-meas tran offset_avg avg offv from=160u to=170u
+meas tran offset_avg avg offv from=150u to=160u
 let lim = 0.01*vfinal
 let err = abs(v(vout)-vfinal)
 meas tran tset when err=$&lim cross=last
@@ -29,11 +29,11 @@ let off = abs(offset_avg)*1000
 let offs = offset_avg*1000
 meas tran tready when v(ready)=0.6 rise=1
 let tready_us = tready*1e6
-meas tran b0 find v(tr0) at=165u
-meas tran b1 find v(tr1) at=165u
-meas tran b2 find v(tr2) at=165u
-meas tran b3 find v(tr3) at=165u
-meas tran b4 find v(tr4) at=165u
+meas tran b0 find v(tr0) at=155u
+meas tran b1 find v(tr1) at=155u
+meas tran b2 find v(tr2) at=155u
+meas tran b3 find v(tr3) at=155u
+meas tran b4 find v(tr4) at=155u
 let code = (b0 gt 0.6)+2*(b1 gt 0.6)+4*(b2 gt 0.6)+8*(b3 gt 0.6)+16*(b4 gt 0.6)
 echo "vout_v = $&vfinal"
 echo "t_settle_us = $&t_settle"
@@ -42,10 +42,16 @@ echo "offset_signed_mv = $&offs"
 echo "ready_us = $&tready_us"
 echo "trim_code = $&code"
 
-* output peak and lowest reference after enable, for the start-up review cases
-meas tran vpeak max v(vout) from=10u to=170u
-meas tran vref_lo min v(vref) from=5u to=170u
+* output peak after enable, for the start-up review cases
+meas tran vpeak max v(vout) from=10u to=160u
 echo "vout_peak_v = $&vpeak"
+
+* reference disturbance through its 10k over the whole sequence, against its level before EN
+meas tran vref_idle avg v(vref) from=8u to=10u
+meas tran vref_lo min v(vref) from=10u to=160u
+meas tran vref_hi max v(vref) from=10u to=160u
+let vref_dev = max(vref_idle-vref_lo, vref_hi-vref_idle)*1000
 echo "vref_min_v = $&vref_lo"
+echo "vref_dev_mv = $&vref_dev"
 .endc
 .end

@@ -16,10 +16,10 @@ set num_threads=1
 * KLU and a looser reltol keep the whole-circuit run near a minute; the start is a power-on from zero
 option method=gear reltol=1e-3 klu
 save v(vout) i(vin) i(vddd) v(ready)
-tran 50n 175u 0 100n uic
-meas tran ivin avg i(vin) from=165u to=175u
-meas tran ivddd avg i(vddd) from=165u to=175u
-meas tran vrun avg v(vout) from=165u to=175u
+tran 50n 165u 0 100n uic
+meas tran ivin avg i(vin) from=155u to=165u
+meas tran ivddd avg i(vddd) from=155u to=165u
+meas tran vrun avg v(vout) from=155u to=165u
 meas tran tready when v(ready)=0.6 rise=1
 * supplies deliver current out of their positive terminals
 let iq = (-ivin-100u*tanh(vrun/0.05)-ivddd)*1e6

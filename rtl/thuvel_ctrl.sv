@@ -17,10 +17,10 @@ module thuvel_ctrl (
   output logic       ready
 );
 
-  localparam logic [6:0] BIAS_CLOCKS     = 7'd24;
+  localparam logic [6:0] BIAS_CLOCKS     = 7'd48;
   localparam logic [6:0] CAL_CLOCKS      = 7'd21;
   localparam logic [6:0] SS_RESET_CLOCKS = 7'd2;
-  localparam logic [6:0] RAMP_CLOCKS     = 7'd96;
+  localparam logic [6:0] RAMP_CLOCKS     = 7'd64;
 
   typedef enum logic [2:0] {
     OFF      = 3'd0,
@@ -148,11 +148,15 @@ module thuvel_ctrl (
     ready_next  = 1'b0;
 
     case (state_next)
-      // Css charges through Rss here, so closing SSBYP in CAL draws no charge from VREF
+      // The ea's inputs go to REFI already here, so their gates charge with Css
+      // through Rss, and REFI is within a few mV of VREF when SSBYP closes in CAL.
+      // V1 sits on VD rather than on its pass-off side, so the pair's tail is at
+      // its working level before the search and does not kick REFI when CAL starts.
       BIAS: begin
         biason_next = 1'b1;
-        v1hold_next = 1'b1;
+        v1rst_next  = 1'b1;
         ssfree_next = 1'b1;
+        cal_next    = 1'b1;
       end
 
       CAL: begin
@@ -172,10 +176,12 @@ module thuvel_ctrl (
         ssfree_next = count_next == 7'd0;
       end
 
+      // Css stays grounded for the first clock, so the pair's tail settling
+      // after V1 is released does not pull REFI below ground.
       RAMP: begin
         biason_next = 1'b1;
         passon_next = 1'b1;
-        ssfree_next = 1'b1;
+        ssfree_next = count_next != 7'd0;
       end
 
       RUN: begin

@@ -5,10 +5,10 @@ module search_tb;
 
   // CLOCK EDGES AFTER EN RISES
   localparam int BIAS_EDGE     = 3;
-  localparam int CAL_EDGE      = 27;
-  localparam int SS_RESET_EDGE = 48;
-  localparam int RAMP_EDGE     = 50;
-  localparam int RUN_EDGE      = 146;
+  localparam int CAL_EDGE      = 51;
+  localparam int SS_RESET_EDGE = 72;
+  localparam int RAMP_EDGE     = 74;
+  localparam int RUN_EDGE      = 138;
   localparam int EDGE_LIMIT    = 160;
 
   // CONTROLLER
@@ -76,8 +76,9 @@ module search_tb;
     {r, b, p, sb, sf, st, vh, vr, c, h} = '0;
     if (k >= BIAS_EDGE) b = 1'b1;
     if (k >= BIAS_EDGE && k < CAL_EDGE) begin
-      vh = 1'b1;
+      vr = 1'b1;
       sf = 1'b1;
+      c  = 1'b1;
     end
 
     if (k >= CAL_EDGE && k < SS_RESET_EDGE) begin
@@ -97,7 +98,7 @@ module search_tb;
 
     if (k >= RAMP_EDGE) begin
       p  = 1'b1;
-      sf = 1'b1;
+      sf = k > RAMP_EDGE;
     end
 
     if (k >= RUN_EDGE) begin

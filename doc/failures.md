@@ -83,3 +83,26 @@ takes most of the injected current.
 - **Longer comparator loads** to cut mismatch pushed the input pair into triode at 0.3 V common mode and
   gave wrong decisions. They were kept at 2/16. A later cut that doubles the latch mirror is not
   committed, because it came after the full sign-off run.
+
+## Soft-start and reference
+
+- **VREF kicked by 76 mV when CAL started** (``enable``, tt, first cut). CAL closed the ea's input switch
+  and SSBYP together. The input gate was still at 0 V and Css was 25 to 70 mV short after BIAS, so both
+  took their charge straight from VREF through its 10 k. Fix: the input switch selects REFI from the start
+  of BIAS, so the gate charges with Css through Rss, and BIAS was lengthened from 24 to 48 clocks so
+  REFI is within a few mV of VREF when SSBYP closes.
+- **Soft-start draw of 1.2 uA.** 0.5 V over 410 k each time Css started from 0 V, 12 mV through the
+  source. Fix: Rss of 2 M (eight 250 k segments) with Css of 3.6 pF, about the same tau with the ea's
+  gates, so the draw is at most 0.25 uA.
+- **VREF still fell 38 mV at CAL start** after that fix. Cause: in BIAS V1 was held at VIN, which pulled
+  the pair's tail up through the reverse-biased output device. Releasing V1 dropped the tail by about
+  1 V and its gate capacitance pulled REFI and, through SSBYP, VREF. Fix: V1 sits on VD (V1RST) in
+  BIAS, so the tail is at its working level before the search. 4.2 mV at tt remained.
+- **Switch and Rss edges on a bare VREF pin.** The Rss end and the switches' channel charge still moved
+  VREF by 4 to 5.4 mV (tt, fast_hot), and at RAMP start the tail's settling pulled REFI to -0.14 V, which
+  raised the draw. Fix: a 20 pF reference decoupling capacitor inside the soft-start block, and Css
+  released one clock into RAMP so the tail settles while Css is still grounded. ``enable`` gives 2.8 mV at
+  tt, 2.8 mV at slow_cold and 3.0 mV at fast_hot.
+- **Output overshoot of 1.2275 V in RAMP** with a 3 pF Css and 1.5 M (tau near 5.6 us). The loop lagged the
+  faster ramp and then overshot it. Fix: tau back near 8.5 us, with 64 RAMP clocks instead of 96, which is
+  still more than 5 tau at the slowest corner. The peak is 1.2014 V at tt.
