@@ -5,10 +5,11 @@ CORNER ?= tt
 BENCHES := enable offset_raw trimdac stab startup dropout psr loadstep iq
 
 include mk/ctrl.mk
+include mk/layout.mk
 
 .PHONY: all test signoff project-tests pending enable $(addprefix bench-,$(BENCHES)) clean
 
-all: ctrl
+all: ctrl layout
 
 # one bench at one corner while designing
 $(addprefix bench-,$(BENCHES)): bench-%: ctrl

@@ -59,9 +59,4 @@ XSRS V1 V1RST VD VSS sg13_hv_nmos w=0.6u l=0.45u
 XSRD V1 V1RSTB V1 VSS sg13_hv_nmos w=0.3u l=0.45u ; half-size dummy takes back the channel charge
 XSHO V1 V1HOLDB VIN VIN sg13_hv_pmos w=0.5u l=0.45u ; pass-off side while the soft-start resets
 
-* WIRE LOADS
-CWV1 V1 VSS 20f
-CWVD VD VSS 10f
-CWIN INA VSS 10f
-CWVX VX VSS 10f
 .ends ea

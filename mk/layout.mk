@@ -1,0 +1,16 @@
+# Drawn error amplifier: Magic in batch, then the EXTBlock that Magic leaves out
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout layout-png
+
+layout: build/layout/ea.gds
+
+build/layout/ea.gds: layout/ea.tcl layout/extblock.py
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ea.tcl </dev/null > ea.log 2>&1
+	@grep -q "Generating output for cell ea" build/layout/ea.log || { tail -20 build/layout/ea.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py build/layout/ea.gds
+
+# committed picture of the built layout
+layout-png: build/layout/ea.gds
+	$(PYTHON_EXE) layout/plot.py build/layout/ea.gds doc/ea_layout.png
