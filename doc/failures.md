@@ -83,3 +83,23 @@ takes most of the injected current.
 - **Longer comparator loads** to cut mismatch pushed the input pair into triode at 0.3 V common mode and
   gave wrong decisions. They were kept at 2/16. A later cut that doubles the latch mirror is not
   committed, because it came after the full sign-off run.
+
+## Layout
+
+The first build of `layout/ea.tcl` failed DRC on four rule groups in `signoff run signoff/ea.toml`
+(KLayout main and extra decks) and LVS on the schematic. The second build passed both.
+
+- **pSD around the hv gates (pSD.i, pSD.i1, pSD.j, pSD.j1).** 151 PMOS and 14 NMOS markers on the side
+  of the gate without a poly contact. Cause: the kit's Magic generator places its guard ring at the
+  thin-oxide gate spacing, which leaves 0.22 um of pSD where hv devices need 0.40 um. Fix: every MOS is
+  drawn with `set_y_to_guard 0.45`, which moves the ring 0.2 um further out.
+- **Metal1 minimum area (M1.d), 260 markers.** The via patches on the 0.26 by 0.16 um contact pads of
+  the 0.3 um DAC units and of the short gates stayed under 0.09 um2. Fix: S and D patches of 0.24 by
+  0.40 um that grow away from the gate pad, and gate patches of 0.41 by 0.23 um that grow up from it.
+- **Oversized Via1 on Rm (V1.a).** Our via over the rppd terminal merged with the generator's own
+  via into one cut. Fix: Rm is drawn with `vias 0`.
+- **Cm and Cc plate straps (M5.f, TM1.b).** The generator's plate tabs in a 3 by 3 cap_cmim array
+  end at different heights, so a bar drawn against the bounding box left 0.3 um and 1.1 um notches.
+  Fix: the Metal5 and TopMetal1 bars overlap the cap edges by 1.5 um.
+- **LVS refused the schematic** because of the estimated wire loads (CWV1, CWVD, CWIN, CWVX). They
+  were removed from `spice/ea.sp` now that the extracted netlist carries the wiring.
