@@ -1,4 +1,6 @@
 # COMPENSATION SIZES
+# cap_cmim stops at 30 um a side, so Cm is an array whose side cm_count * cm_side must equal
+# the w and l of XCM in the schematic. LVS compares the total area.
 set cc_side 20.0       ;# Cc, one cap_cmim, um
 set cm_side 25.0       ;# Cm unit, um
 set cm_count 3         ;# Cm is cm_count by cm_count units
