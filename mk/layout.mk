@@ -1,5 +1,6 @@
 # Drawn error amplifier: Magic in batch, then the EXTBlock that Magic leaves out
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 
 .PHONY: layout layout-png
 
@@ -7,8 +8,10 @@ layout: build/layout/ea.gds
 
 build/layout/ea.gds: layout/ea.tcl layout/extblock.py
 	mkdir -p build/layout
+	rm -f build/layout/ea.gds
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ea.tcl </dev/null > ea.log 2>&1
 	@grep -q "Generating output for cell ea" build/layout/ea.log || { tail -20 build/layout/ea.log; exit 1; }
+	@! grep "Couldn't find label" build/layout/ea.log
 	$(PYTHON_EXE) layout/extblock.py build/layout/ea.gds
 
 # committed picture of the built layout
