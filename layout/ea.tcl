@@ -8,6 +8,7 @@ set rm_width 0.5
 set rm_length 40.0
 
 # DRAWING HELPERS
+random seed 1          ;# repeatable names of the generated cells
 # Every pin gets a Metal2 stub straight up into the channel above its row, where each net
 # has one Metal3 track. Nets that leave a channel run on Metal4 trunks left of the rows.
 set pitch 0.6
