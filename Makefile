@@ -20,8 +20,11 @@ enable: ctrl
 	signoff sim $(CONFIG) enable --corner tt | tee build/enable_tt.log
 	@grep -o 'vout_v=[^,]*\|offset_mv=[^,]*\|t_settle_us=[^,]*' build/enable_tt.log
 
+# every configuration in signoff/, the drawn ea first because it is short
+CONFIGS := signoff/ea.toml $(CONFIG)
+
 signoff: all
-	signoff run $(CONFIG)
+	set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 project-tests: all
 	tclsh tests/run_all.tcl
