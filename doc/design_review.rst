@@ -63,15 +63,17 @@ miss is listed in ``signoff/pending``.
      - serious
      - ``supgood`` watches VIN and VDDD; while it is low every up shifter is forced to its off side
        and the controller is held in OFF.
-     - Supply-order runs of the whole circuit in ``tests/supply``.
+     - Supply-order benches ``vin_late``, ``vddd_late`` and ``en_high`` on the whole circuit at
+       fast_hot, with their rows (``*_vref``, ``*_vref_lowest``, ``*_vout_peak``, ``*_vout_final``
+       and ``*_ready``) in ``signoff/thuvel.toml``.
    * - 7
      - The class-AB pull-down fights the pass-off clamp during calibration and drags VG down; at
        the start of the ramp VG falls at 15 V/us.
      - serious
      - PASSOFF switches the pull-down's mirror off and ties VG to VIN; V1 is held high in
        SS_RESET and V1, V2 and VG are released together.
-     - ``enable`` prints the output peak after enable; the supply-order runs bound the highest
-       output at 1.212 V.
+     - ``enable`` prints the output peak after enable; the rows ``vin_late_vout_peak``,
+       ``vddd_late_vout_peak`` and ``en_high_vout_peak`` bound the highest output at 1.212 V.
    * - 8
      - A voltage-only break between FB_TAP and FB hides the pole of the divider with the FB gate.
      - serious
@@ -84,8 +86,9 @@ miss is listed in ``signoff/pending``.
      - serious
      - Four clocks a bit (2 us of integration), a comparator with 3 sigma at most 5 mV, a dummy on
        the V1 reset switch, an LSB of 1.04 to 1.15 mV.
-     - ``trimdac`` (LSB from the spans); the calibration step run in ``tests/calibration``;
-       ``enable`` with 20 samples.
+     - ``trimdac`` (LSB from the spans); the command bench ``calibration`` and its row
+       ``calibration_resolution`` (codes 0.1 LSB either side of a boundary differ); ``enable`` with
+       20 samples; the row ``comp_offset`` (comparator 3 sigma).
    * - 10
      - "Keep a bit when it moves V1 towards VD" cannot be observed, since V1 starts each trial at VD.
      - minor
@@ -102,11 +105,13 @@ miss is listed in ``signoff/pending``.
        and the dropout bench on ``ldo_core`` does not see it.
      - serious
      - ``supgood`` has a rising trip of 1.55 to 1.75 V and a falling trip below 1.40 V.
-     - ``supgood_tb``; dropout of the whole circuit in RUN is still open and listed.
+     - ``supgood_tb`` with the rows ``supgood_vin_rise`` and ``supgood_vin_fall``; dropout of the
+       whole circuit in RUN is still open and listed.
    * - 13
      - With the first down-shifter inverter on VIN, removing VIN lets the controller leave reset
        and raise READY with no output.
      - serious
      - Both down-shifter inverters run from VDDD and a weak pull-down holds the input low without
        VIN.
-     - ``lshift_tb`` with VIN at 0 V; supply-order runs check that READY stays low without VIN.
+     - ``lshift_tb`` with VIN at 0 V (row ``lshift_vin_absent``); the supply-order bench
+       ``vin_loss`` and its row ``vin_loss_ready`` check that READY stays low without VIN.

@@ -36,5 +36,7 @@ echo "vout_max_v = $&vout_max"
 echo "vout_final_v = $&vfinal"
 echo "ready_us = $&tready_us"
 echo "vout_at_ready_v = $&vout_at_ready"
+let ready_error = 100*abs(vout_at_ready - vfinal)/vfinal
+echo "ready_error_pct = $&ready_error"
 .endc
 .end

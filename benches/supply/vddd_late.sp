@@ -1,12 +1,14 @@
-supply order: EN and VDDD up first, VIN ramps in 100 us
+supply order: VIN and EN up first, VDDD ramps in 50 us
 .include $ROOT/spice/thuvel.sp
-VIN vin 0 pwl(0 0 20u 0 120u {vdd})
-VDDD vddd 0 pwl(0 0 2u {vddd})
+* supplies ramp in from zero, so the run starts from a consistent all-zero state
+VIN vin 0 pwl(0 0 2u {vdd})
+VDDD vddd 0 pwl(0 0 20u 0 70u {vddd})
 VREFS vrefs 0 pwl(0 0 2u 0.5)
 RREF vrefs vref 10k
 VCLK clks 0 pulse(0 {vddd} 0.5u 5n 5n 495n 1u)
 RCLK clks clk 1k
-VEN ens 0 pwl(0 0 5u 0 5.005u {vddd})
+* EN tied to VDDD
+VEN ens vddd 0
 REN ens en 1k
 XDUT vin 0 vout vddd vref clk en ready tr0 tr1 tr2 tr3 tr4 thuvel
 BLOAD vout 0 I=1m*tanh(max(v(vout),0)/0.05)
@@ -36,5 +38,7 @@ echo "vout_max_v = $&vout_max"
 echo "vout_final_v = $&vfinal"
 echo "ready_us = $&tready_us"
 echo "vout_at_ready_v = $&vout_at_ready"
+let ready_error = 100*abs(vout_at_ready - vfinal)/vfinal
+echo "ready_error_pct = $&ready_error"
 .endc
 .end

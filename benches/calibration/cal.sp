@@ -1,0 +1,49 @@
+calibration step: whole regulator with a bench-side offset current into V1
+.param ios=0
+
+* SUPPLIES
+* Supplies ramp in from zero, so the run starts from a consistent all-zero state.
+VIN vin 0 pwl(0 0 2u {vdd})
+VDDD vddd 0 pwl(0 0 2u {vddd})
+VREFS vrefs 0 pwl(0 0 2u 0.5)
+RREF vrefs vref 10k
+VCLK clks 0 pulse(0 {vddd} 0.5u 5n 5n 495n 1u)
+RCLK clks clk 1k
+VEN ens 0 pwl(0 0 5u 0 5.005u {vddd})
+REN ens en 1k
+
+XDUT vin 0 vout vddd vref clk en ready tr0 tr1 tr2 tr3 tr4 thuvel
+BLOAD vout 0 I=1m*tanh(max(v(vout),0)/0.05)
+
+* OFFSET
+* A current into the amplifier's V1 port acts as an input offset of ios/gm1. It sits outside the
+* amplifier's subcircuit, so the same deck serves its schematic and its extracted netlist.
+IOS 0 xdut.v1 {ios}
+
+.control
+set num_threads=1
+* KLU and a looser reltol keep the whole-circuit run short; the start is a power-on from zero
+option method=gear reltol=1e-3 klu
+save v(vin) v(tr0) v(tr1) v(tr2) v(tr3) v(tr4) v(xdut.v1) v(xdut.vd) v(xdut.strobe)
+* calibration ends 5 + 3 + 24 + 21 clocks after time zero
+tran 50n 56u 0 20n uic
+
+* KEPT CODE
+meas tran b0 find v(tr0) at=55.8u
+meas tran b1 find v(tr1) at=55.8u
+meas tran b2 find v(tr2) at=55.8u
+meas tran b3 find v(tr3) at=55.8u
+meas tran b4 find v(tr4) at=55.8u
+let code = (b0 gt 0.6)+2*(b1 gt 0.6)+4*(b2 gt 0.6)+8*(b3 gt 0.6)+16*(b4 gt 0.6)
+
+* LAST TRIAL
+* V1 - VD just before the fifth strobe is the integrated residual of the bit-0 trial.
+let strobe_half = 0.5*v(vin)[length(v(vin))-1]
+meas tran t_last when v(xdut.strobe)=$&strobe_half rise=5
+let t_read = t_last - 20n
+let difference = v(xdut.v1) - v(xdut.vd)
+meas tran residual find difference at=$&t_read
+echo "trim_code = $&code"
+echo "residual_v = $&residual"
+.endc
+.end
