@@ -21,15 +21,17 @@ XNOFF IB ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 XNM PB IB VSS VSS sg13_hv_nmos w=4u l=4u
 XPB PB PB VIN VIN sg13_hv_pmos w=8u l=8u
 XPOFF PB EN VIN VIN sg13_hv_pmos w=0.5u l=0.45u
-XPT TAIL PB VIN VIN sg13_hv_pmos w=8u l=8u          ; 1 uA tail, wide for headroom at VIN 1.8 V
+XPT TAIL PB VIN VIN sg13_hv_pmos w=16u l=8u         ; 2 uA tail, wide for headroom at VIN 1.8 V
 
 * PREAMP
-* The input pair sits in weak inversion with its bulk on the tail. The loads run in strong inversion,
-* so their mismatch counts at about a quarter at the input.
+* The input pair sits near weak inversion with its bulk on the tail. The loads and their latch copies
+* run in strong inversion. Their share of the offset falls as 1/(L sqrt(I)) at a fixed overdrive, so
+* they take 1 uA each at W/L = 1/4; a longer L slows the preamp as L squared, and a lower W/L lifts DL
+* out of range at the 0.3 V common mode.
 XP1 DL V1 TAIL TAIL sg13_hv_pmos w=15u l=2u        ; 30 um2 for offset, about 50 fF at the gate
 XP2 DR VD TAIL TAIL sg13_hv_pmos w=15u l=2u
-XNL DL DL VSS VSS sg13_hv_nmos w=2u l=16u
-XNR DR DR VSS VSS sg13_hv_nmos w=2u l=16u
+XNL DL DL VSS VSS sg13_hv_nmos w=4u l=16u
+XNR DR DR VSS VSS sg13_hv_nmos w=4u l=16u
 XNLOFF DL ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u   ; keeps the latch mirrors off while disabled
 XNROFF DR ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 XNTOFF TAIL ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; no floating node while disabled
@@ -37,8 +39,8 @@ XNTOFF TAIL ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; no floating node while dis
 * LATCH
 * The mirror inputs conduct all the time, so strobing moves only their drains and the gates of the
 * preamp load barely see the decision.
-XNA P DL VSS VSS sg13_hv_nmos w=2u l=16u            ; copies the left load
-XNB Q DR VSS VSS sg13_hv_nmos w=2u l=16u
+XNA P DL VSS VSS sg13_hv_nmos w=4u l=16u            ; copies the left load
+XNB Q DR VSS VSS sg13_hv_nmos w=4u l=16u
 XN3 X Y P VSS sg13_hv_nmos w=1u l=1u
 XN4 Y X Q VSS sg13_hv_nmos w=1u l=1u
 XP3 X Y VIN VIN sg13_hv_pmos w=1u l=1u

@@ -83,3 +83,23 @@ takes most of the injected current.
 - **Longer comparator loads** to cut mismatch pushed the input pair into triode at 0.3 V common mode and
   gave wrong decisions. They were kept at 2/16. A later cut that doubles the latch mirror is not
   committed, because it came after the full sign-off run.
+- **Comparator offset near the budget.** The committed comparator gave 3 sigma of 4.45 mV at tt
+  (``comp_offset``, 20 samples) against the 5 mV budget, and a later cut had read about 5.2 mV. The
+  input pair (15u/2u) gives about 1.2 mV sigma and the NMOS loads with their latch copies (2u/16u at
+  0.5 uA) most of the rest, since their gm is about a third of the pair's. Fix: a 2 uA tail, and loads
+  and latch copies of 4u/16u at 1 uA each, which keeps DL where it was and cuts the loads' share by
+  about 1.4. The 3 sigma range is then -4.22 to 4.02 mV at tt, -4.34 to 3.94 mV at slow_cold and
+  -4.22 to 3.90 mV at fast_hot (``comp_offset``, 20 samples), with ``comp_tb`` met at each corner.
+- **A larger input pair loads V1 too much.** A 20u/2u pair gave 63.7 fF at V1 (``comp_tb``, tt) and
+  an 18u/2u pair 59.0 fF at fast_hot, against 60 fF, because the pair's drain overlap is multiplied by
+  the gain to DL. The pair stays at 15u/2u (50.9 fF at fast_hot), so its own 1.2 mV sigma is most of
+  what is left.
+- **Stacked loads stopped the simulation.** A first fix stacked two 4u/16u devices in each load and
+  copy and doubled the latch devices. At slow_cold 3 of 20 ``comp_offset`` samples stopped with
+  timestep too small at a falling strobe edge, because the middle nodes of the stacks had no
+  capacitance; 1 fF of wire load on each cleared it. Single 4u/32u devices stopped in the same way at
+  tt (4 of 6 samples) and were not followed further.
+- **Stacked loads were too slow.** The same cut missed ``comp_tb`` at tt (3 of 6 decisions, delay
+  226 ns against 200 ns). The stacks put four times the gate area on DL and DR, so the preamp could not
+  follow the bench's 4 mV input reversal 0.1 us before a strobe, and the 2u/2u latch devices slowed the
+  regeneration at 0.5 uA. The stacks and the larger latch were dropped for the 2 uA tail above.
