@@ -24,22 +24,25 @@ IOS 0 xdut.v1 {ios}
 set num_threads=1
 * KLU and a looser reltol keep the whole-circuit run short; the start is a power-on from zero
 option method=gear reltol=1e-3 klu
-save v(vin) v(tr0) v(tr1) v(tr2) v(tr3) v(tr4) v(xdut.v1) v(xdut.vd) v(xdut.strobe)
-* calibration ends 5 + 3 + 24 + 21 clocks after time zero
-tran 50n 56u 0 20n uic
+save v(vddd) v(tr0) v(tr1) v(tr2) v(tr3) v(tr4) v(xdut.v1) v(xdut.vd) v(xdut.strobed) v(xdut.cald)
+* calibration ends 5 + 3 + 24 + 21 clocks after time zero at tt, later where the supply monitor
+* releases the controller late
+tran 50n 80u 0 20n uic
+let logic_half = 0.5*v(vddd)[length(v(vddd))-1]
+meas tran t_end when v(xdut.cald)=$&logic_half fall=1
+let t_code = t_end + 1u
 
 * KEPT CODE
-meas tran b0 find v(tr0) at=55.8u
-meas tran b1 find v(tr1) at=55.8u
-meas tran b2 find v(tr2) at=55.8u
-meas tran b3 find v(tr3) at=55.8u
-meas tran b4 find v(tr4) at=55.8u
-let code = (b0 gt 0.6)+2*(b1 gt 0.6)+4*(b2 gt 0.6)+8*(b3 gt 0.6)+16*(b4 gt 0.6)
+meas tran b0 find v(tr0) at=$&t_code
+meas tran b1 find v(tr1) at=$&t_code
+meas tran b2 find v(tr2) at=$&t_code
+meas tran b3 find v(tr3) at=$&t_code
+meas tran b4 find v(tr4) at=$&t_code
+let code = (b0 gt logic_half)+2*(b1 gt logic_half)+4*(b2 gt logic_half)+8*(b3 gt logic_half)+16*(b4 gt logic_half)
 
 * LAST TRIAL
 * V1 - VD just before the fifth strobe is the integrated residual of the bit-0 trial.
-let strobe_half = 0.5*v(vin)[length(v(vin))-1]
-meas tran t_last when v(xdut.strobe)=$&strobe_half rise=5
+meas tran t_last when v(xdut.strobed)=$&logic_half rise=5
 let t_read = t_last - 20n
 let difference = v(xdut.v1) - v(xdut.vd)
 meas tran residual find difference at=$&t_read

@@ -40,7 +40,7 @@ proc simulate {name body wanted {whole 0}} {
     puts $handle $deck
     close $handle
     set log [file join $work $name.log]
-    if {[catch {exec ngspice -b $file > $log 2>@1}]} {
+    if {[catch {exec ngspice -b $file >& $log}]} {
         error "ngspice failed on $name, see $log"
     }
     set text [slurp $log]
