@@ -6,7 +6,7 @@ BENCHES := enable offset_raw trimdac stab startup dropout psr loadstep iq
 
 include mk/ctrl.mk
 
-.PHONY: all test signoff project-tests pending enable $(addprefix bench-,$(BENCHES)) clean
+.PHONY: all test signoff project-tests pending crossings enable $(addprefix bench-,$(BENCHES)) clean
 
 all: ctrl
 
@@ -29,6 +29,13 @@ pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
 test: signoff project-tests pending
+
+# block benches at the crossings of the specification's ranges, outside CI
+CROSSINGS := ss_cold,ff_hot_low,ss_bcs,ff_wcs
+crossings:
+	mkdir -p build
+	set -o pipefail; signoff sim tests/crossings/crossings.toml comp_tb supgood_tb lshift_tb softstart_tb bias_tb startup \
+	  --corner $(CROSSINGS) -j 2 --out build/crossings | tee build/crossings.log
 
 clean:
 	rm -rf build

@@ -25,8 +25,8 @@ set num_threads=1
 * KLU and a looser reltol keep the whole-circuit run short; the start is a power-on from zero
 option method=gear reltol=1e-3 klu
 save v(vddd) v(tr0) v(tr1) v(tr2) v(tr3) v(tr4) v(xdut.v1) v(xdut.vd) v(xdut.strobed) v(xdut.cald)
-* calibration ends 5 + 3 + 24 + 21 clocks after time zero at tt, later where the supply monitor
-* releases the controller late
+* Calibration ends 5 + 3 + 24 + 21 clocks after time zero at tt and after 56 us at slow_cold, so the
+* code is read 1 us after CAL falls.
 tran 50n 80u 0 20n uic
 let logic_half = 0.5*v(vddd)[length(v(vddd))-1]
 meas tran t_end when v(xdut.cald)=$&logic_half fall=1

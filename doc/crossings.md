@@ -1,0 +1,70 @@
+# Crossings
+
+The locked corners pair slow transistors with low supply, cold and worst-case passives, and fast
+transistors with high supply, hot and best-case passives. The specification's ranges also allow
+the crossings below, so each standalone block's shortest bench was run once at each of them,
+outside CI, with `make crossings`. The configuration `tests/crossings/crossings.toml` includes
+`signoff/thuvel.toml` and adds the four corners, so every figure is judged against the block's
+own rows. It lives outside `signoff/` because CI runs every configuration there.
+
+| crossing | process | VIN | temperature | passives (res, cap, hbt) | VDDD |
+|---|---|---|---|---|---|
+| ss_cold | ss | 1.8 V | -20 C | wcs | 1.08 V |
+| ff_hot_low | ff | 1.8 V | 85 C | bcs | 1.08 V |
+| ss_bcs | ss | 1.8 V | -20 C | bcs | 1.08 V |
+| ff_wcs | ff | 3.3 V | 85 C | wcs | 1.32 V |
+
+Slow and cold at 1.8 V is the locked slow_cold corner itself. It is run again so that all the
+crossings stand in one table. The passive crossings keep the supply and temperature of the locked
+corner of the same process and swap only the passives.
+
+## Runs
+
+The benches are `comp_tb` (comp), `supgood_tb` (supgood), `lshift_tb` (lshift_up and lshift_dn),
+`softstart_tb` (softstart), and `bias_tb` and `startup` (bias). All ran on the schematics, one
+run per bench and crossing, 24 runs in about 15 minutes on one core. The comparator is the cut
+with the 2 uA tail.
+
+| bench | row | limit | unit | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|---|---|
+| comp_tb | comp_decisions | 6 to 6 |  | 6 | 6 | 6 | 6 |
+| comp_tb | comp_delay | at most 200 | ns | 17.87 | 18.08 | 17.87 | 31.94 |
+| comp_tb | comp_off_current | at most 10 | nA | 1.8e-05 | 0.07023 | 1.8e-05 | 0.2202 |
+| comp_tb | comp_input_cap | at most 60 | fF | 50 | 50.68 | 50 | 50.89 |
+| comp_tb | comp_kickback | at most 1 | mV | 0.1712 | 0.2057 | 0.1712 | 0.2166 |
+| supgood_tb | supgood_vin_rise | 1.55 to 1.75 | V | 1.681 | 1.684 | 1.677 | 1.696 |
+| supgood_tb | supgood_vin_fall | 1.0 to 1.40 | V | 1.183 | 1.194 | 1.187 | 1.169 |
+| supgood_tb | supgood_vddd_rise | 0.6 to 1.0 | V | 0.8334 | 0.8584 | 0.8315 | 0.8123 |
+| supgood_tb | supgood_current | at most 2 | uA | 0.6556 | 0.7615 | 0.752 | 1.884 |
+| supgood_tb | supgood_vin_absent | at most 0.1 | V | 1.1e-10 | 1.4e-10 | 5.0e-12 | 2.3e-10 |
+| supgood_tb | supgood_edges_fast | 1 to 1 |  | 1 | 1 | 1 | 1 |
+| supgood_tb | supgood_edges_slow | 1 to 1 |  | 1 | 1 | 1 | 1 |
+| lshift_tb | lshift_forced | at most 0.1 | V | 1.8e-11 | 6.7e-08 | 1.8e-11 | 6.9e-08 |
+| lshift_tb | lshift_forced_complement | at least 1.3 | V | 1.8 | 1.8 | 1.8 | 3.3 |
+| lshift_tb | lshift_vddd_absent | at most 0.1 | V | 4.3e-12 | 6.7e-08 | 4.3e-12 | 6.9e-08 |
+| lshift_tb | lshift_vin_absent | at most 0.1 | V | 1.5e-11 | 1.6e-07 | 1.5e-11 | 1.2e-07 |
+| lshift_tb | lshift_rise | at most 50 | ns | 2.781 | 1.92 | 2.781 | 1.329 |
+| lshift_tb | lshift_fall | at most 50 | ns | 8.357 | 7.081 | 8.357 | 3.782 |
+| lshift_tb | lshift_static | at most 10 | nA | 1.5e-05 | 0.1212 | 1.5e-05 | 0.2255 |
+| softstart_tb | softstart_tau | 5 to 12 | us | 9.875 | 6.822 | 6.689 | 10.04 |
+| softstart_tb | softstart_run_error | at most 0.05 | mV | 1.8e-09 | 1.8e-05 | 3.0e-09 | 7.1e-06 |
+| bias_tb | bias_tail_supply | -5 to 5 | % | -0.7131 | -0.524 | -0.7343 | -0.5104 |
+| bias_tb | bias_unit_supply | -5 to 5 | % | -0.4851 | -0.3333 | -0.5046 | -0.3241 |
+| bias_tb | bias_buffer_supply | -5 to 5 | % | -0.261 | -0.2013 | -0.2668 | -0.1975 |
+| startup | bias_startup | at most 20 | us | 5.38 | 4.84 | 4.84 | 4.68 |
+
+Every row is met at every crossing. `supgood_current` is a row of the typical corner alone,
+because the monitor's 2 uA budget is set at 2.5 V; its crossing figures are printed for reference
+(1.88 uA at ff_wcs). The comparator holds no kit resistor or capacitor, so its passive crossings
+repeat its transistor corners.
+
+We found no block that stops working or misses a row at a crossing, so no row was added and no
+block was changed for this step.
+
+## Not run here
+
+- The `ldo_core` benches (`stab`, `psr`, `loadstep`, `trimdac`) are crossed once the new
+  pass-gate driver is in, because the driver changes the loop that they measure. They stay on
+  the pending list under `crossings`.
+- The comparator's offset (`comp_offset`, 20 mismatch samples) and the whole-circuit benches
+  (`enable`, the supply-order runs, `calibration`) were not run at the crossings.
