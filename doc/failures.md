@@ -103,3 +103,8 @@ takes most of the injected current.
   226 ns against 200 ns). The stacks put four times the gate area on DL and DR, so the preamp could not
   follow the bench's 4 mV input reversal 0.1 us before a strobe, and the 2u/2u latch devices slowed the
   regeneration at 0.5 uA. The stacks and the larger latch were dropped for the 2 uA tail above.
+- **VREF below 0.4 V with VDDD late.** ``vddd_late`` at fast_hot reads a lowest VREF of 0.394 V
+  against 0.4 V, while ``vin_late`` (0.417 V) and ``en_high`` (0.406 V) stay above it. The bench
+  prints the lowest value but not its time. The likely cause is the dip at the start of calibration,
+  when Css is refilled from VREF through the bandgap's 10 k (second review, case 15). Its fix belongs
+  to the sequencing and soft-start change, so the row is listed as pending.
