@@ -148,5 +148,6 @@ The first build of `layout/ea.tcl` failed DRC on four rule groups in `signoff ru
 - **VREF below 0.4 V with VDDD late.** ``vddd_late`` at fast_hot reads a lowest VREF of 0.394 V
   against 0.4 V, while ``vin_late`` (0.417 V) and ``en_high`` (0.406 V) stay above it. The bench
   prints the lowest value but not its time. The likely cause is the dip at the start of calibration,
-  when Css is refilled from VREF through the bandgap's 10 k (second review, case 15). Its fix belongs
-  to the sequencing and soft-start change, so the row is listed as pending.
+  when Css is refilled from VREF through the bandgap's 10 k (second review, case 15). The sequencing
+  and soft-start change (Soft-start and reference) mended it: ``vddd_late``, ``vin_late`` and
+  ``en_high`` at fast_hot now read 0.497 V.
