@@ -1,8 +1,8 @@
-* Pass-gate driver with a capacitively coupled fast path
+* Pass-gate driver with class-B transient sink and source on the gate
 .subckt buffer VIN VSS V2 VG VOUT IBIAS IBIASF PASSOFF PASSON
 
 * PULL-UP
-XMD V2 V2 VIN VIN sg13_hv_pmos w=4u l=1u ; diode for the gain2 and fast-path currents
+XMD V2 V2 VIN VIN sg13_hv_pmos w=4u l=1u ; diode for the gain2 and XMFN currents
 XMPU VG V2 VIN VIN sg13_hv_pmos w=12u l=1u ng=3 ; three times the diode, 12 uA idle
 
 * PULL-DOWN
@@ -13,20 +13,44 @@ XSOFF NG PASSOFF VSS VSS sg13_hv_nmos w=1u l=0.45u
 XMPT VG NG NS VSS sg13_hv_nmos w=6u l=0.5u ng=3 ; three fingers, 12 uA idle
 XMPB NS NG VSS VSS sg13_hv_nmos w=6u l=2u ng=3
 
-* FAST-PATH BIAS
+* BIAS
 XMND IBIASF IBIASF VSS VSS sg13_hv_nmos w=2u l=2u ; 2 uA from the bias block
 XMNS VBP IBIASF VSS VSS sg13_hv_nmos w=2u l=2u
 XMPD VBP VBP VIN VIN sg13_hv_pmos w=2u l=1u
-XRFN IBIASF GN VSS rppd w=0.5u l=192u b=0 ; 100k, 0.2 us with Cf, short enough that a soft-start ramp barely biases the path
-XRFP VBP GP VSS rppd w=0.5u l=192u b=0
-
-* FAST PATH
-* A dip on VOUT lowers GP, so MFP adds to the pull-down's input; a rise lifts GN, so MFN adds to the pull-up.
-* Both currents grow exponentially with the step while idling at 2 uA.
-XCFP VOUT GP cap_cmim w=37u l=37u ; Cf 2 pF
+XMFP IBIAS VBP VIN VIN sg13_hv_pmos w=2u l=1u ; fixed 2 uA share of the pull-down input
+XRFN IBIASF GN VSS rppd w=0.5u l=192u b=0 ; 100k, 0.2 us with XCFN
 XCFN VOUT GN cap_cmim w=37u l=37u ; 2 pF
-XMFP IBIAS GP VIN VIN sg13_hv_pmos w=2u l=1u ; copy of the 2 uA reference
-XMFN V2 GN VSS VSS sg13_hv_nmos w=2u l=2u
+XMFN V2 GN VSS VSS sg13_hv_nmos w=2u l=2u ; linear share of a rise into the pull-up
+
+* DETECTOR BIAS
+XPR NBC VBP VIN VIN sg13_hv_pmos w=1u l=1u ; 1 uA into the CG replica stack
+XMBC NBC NBC NBS VSS sg13_hv_nmos w=10u l=1u ; replica of XMCN
+XMBS NBS NBS VSS VSS sg13_hv_nmos w=1u l=2u ; replica of XMSN, keeps SN near 0.6 V
+XPG NGD VBP VIN VIN sg13_hv_pmos w=2u l=1u ; 2 uA
+XMGD NGD NGD VSS VSS sg13_hv_nmos w=10u l=1u ; unit of the rise detector
+
+* FALL DETECTOR
+* A falling VOUT pulls SN down through XCFS, so XMCN passes Cf dVOUT/dt on top of its 1 uA.
+* XPF copies it four times into DX against the 5 uA of XMT, so the sink stays off at rest.
+XCFS VOUT SN cap_cmim w=52u l=52u ; 4 pF
+XMSN SN NBS VSS VSS sg13_hv_nmos w=1u l=2u
+XMCN P1 NBC SN VSS sg13_hv_nmos w=10u l=1u
+XPF1 P1 P1 VIN VIN sg13_hv_pmos w=2u l=1u
+XPF2 DX P1 VIN VIN sg13_hv_pmos w=8u l=1u ng=4
+XMT DX NGD VSS VSS sg13_hv_nmos w=25u l=1u ng=5 ; threshold 5 uA
+XMDD DX DX VSS VSS sg13_hv_nmos w=2u l=0.5u
+XMS VG DX VSS VSS sg13_hv_nmos w=20u l=0.5u ng=4 ; ten times XMDD
+XSDX DX PASSOFF VSS VSS sg13_hv_nmos w=1u l=0.45u ; sink off while PASSOFF
+
+* RISE DETECTOR
+* A rise on VOUT lifts GD, XMRD's current grows exponentially and its excess over XMH goes
+* into XMDU, mirrored ten times onto VG.
+XRGD NGD GD VSS rppd w=0.5u l=770u b=0 ; 400k, 0.8 us with XCGD
+XCGD VOUT GD cap_cmim w=37u l=37u ; 2 pF
+XMRD DH GD VSS VSS sg13_hv_nmos w=10u l=1u ; 2 uA at rest
+XMH DH VBP VIN VIN sg13_hv_pmos w=3u l=1u ; threshold 3 uA
+XMDU DH DH VIN VIN sg13_hv_pmos w=2u l=0.5u
+XMU VG DH VIN VIN sg13_hv_pmos w=20u l=0.5u ng=4 ; ten times XMDU
 
 * INNER COMPENSATION
 XCM2 VOUT VG cap_cmim w=80u l=80u ; inner Miller 9.6 pF damps the VG and VOUT pair at 100 uA
@@ -37,6 +61,10 @@ XSVG VG PASSON VIN VIN sg13_hv_pmos w=2u l=0.45u ; ties VG to VIN while PASSOFF
 * WIRE LOADS
 CWVG VG VSS 50f
 CWNS NS VSS 10f
-CWGP GP VSS 5f
 CWGN GN VSS 5f
+CWGD GD VSS 5f
+CWSN SN VSS 5f
+CWP1 P1 VSS 5f
+CWDX DX VSS 10f
+CWDH DH VSS 10f
 .ends buffer
