@@ -14,8 +14,9 @@ option method=gear reltol=1e-4
 save v(vout) v(xc.vg)
 tran 1n 50u 0 2n
 meas tran v0 avg v(vout) from=8u to=10u
-meas tran vmin min v(vout) from=10u to=30u
-meas tran vmax max v(vout) from=30u to=50u
+* both extremes over both edges, because each edge can ring past the regulated value
+meas tran vmin min v(vout) from=10u to=50u
+meas tran vmax max v(vout) from=10u to=50u
 meas tran vend avg v(vout) from=48u to=50u
 let under = (v0-vmin)*1000
 let over = (vmax-vend)*1000

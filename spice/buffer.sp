@@ -18,8 +18,8 @@ XMND IBIASF IBIASF VSS VSS sg13_hv_nmos w=2u l=2u ; 2 uA from the bias block
 XMNS VBP IBIASF VSS VSS sg13_hv_nmos w=2u l=2u
 XMPD VBP VBP VIN VIN sg13_hv_pmos w=2u l=1u
 XMFP IBIAS VBP VIN VIN sg13_hv_pmos w=2u l=1u ; fixed 2 uA share of the pull-down input
-XRFN IBIASF GN VSS rppd w=0.5u l=192u b=0 ; 100k, 0.2 us with XCFN
-XCFN VOUT GN cap_cmim w=37u l=37u ; 2 pF
+XRFN IBIASF GN VSS rppd w=0.5u l=192u b=0 ; 100k, 0.1 us with XCFN
+XCFN VOUT GN cap_cmim w=26u l=26u ; 1 pF, a larger share lowers the margin of the local loop at 100 uA
 XMFN V2 GN VSS VSS sg13_hv_nmos w=2u l=2u ; linear share of a rise into the pull-up
 
 * DETECTOR BIAS
@@ -27,33 +27,42 @@ XPR NBC VBP VIN VIN sg13_hv_pmos w=1u l=1u ; 1 uA into the CG replica stack
 XMBC NBC NBC NBS VSS sg13_hv_nmos w=10u l=1u ; replica of XMCN
 XMBS NBS NBS VSS VSS sg13_hv_nmos w=1u l=2u ; replica of XMSN, keeps SN near 0.6 V
 XPG NGD VBP VIN VIN sg13_hv_pmos w=2u l=1u ; 2 uA
-XMGD NGD NGD VSS VSS sg13_hv_nmos w=10u l=1u ; unit of the rise detector
+XMGD NGD NGD VSS VSS sg13_hv_nmos w=10u l=2u ; weak-inversion unit of XMRD
 
 * FALL DETECTOR
-* A falling VOUT pulls SN down through XCFS, so XMCN passes Cf dVOUT/dt on top of its 1 uA.
-* XPF copies it four times into DX against the 5 uA of XMT, so the sink stays off at rest.
+* A falling VOUT pulls SN down through XCFS, so XMCN passes Cf dVOUT/dt on top of its 2 uA.
+* XPF2 copies it twice into DX against the 5 uA of XMT, so the sink is off at rest.
+* XCVS adds the current that a falling VIN needs to move the VOUT side of the gate.
 XCFS VOUT SN cap_cmim w=52u l=52u ; 4 pF
-XMSN SN NBS VSS VSS sg13_hv_nmos w=1u l=2u
+XCVS VIN SN cap_cmim w=34u l=34u ; 1.7 pF
+XMSN SN NBS VSS VSS sg13_hv_nmos w=2u l=2u ng=2 ; 2 uA, sets the CG's input time constant with XCFS
 XMCN P1 NBC SN VSS sg13_hv_nmos w=10u l=1u
-XPF1 P1 P1 VIN VIN sg13_hv_pmos w=2u l=1u
-XPF2 DX P1 VIN VIN sg13_hv_pmos w=8u l=1u ng=4
-XMT DX NGD VSS VSS sg13_hv_nmos w=25u l=1u ng=5 ; threshold 5 uA
+XPF1 P1 P1 VIN VIN sg13_hv_pmos w=2u l=2u
+XPF2 DX P1 VIN VIN sg13_hv_pmos w=4u l=2u ng=2 ; long, so a high VIN does not lift it to the threshold
+XMT DX IBIASF VSS VSS sg13_hv_nmos w=5u l=2u ng=5 ; threshold 5 uA
 XMDD DX DX VSS VSS sg13_hv_nmos w=2u l=0.5u
-XMS VG DX VSS VSS sg13_hv_nmos w=20u l=0.5u ng=4 ; ten times XMDD
+XMS VG DX VSS VSS sg13_hv_nmos w=40u l=0.5u ng=8 ; twenty times XMDD
 XSDX DX PASSOFF VSS VSS sg13_hv_nmos w=1u l=0.45u ; sink off while PASSOFF
 
 * RISE DETECTOR
-* A rise on VOUT lifts GD, XMRD's current grows exponentially and its excess over XMH goes
-* into XMDU, mirrored ten times onto VG.
+* XMCP mirrors the fall detector's CG, with its gate on VSS so that SP sits one VSG above
+* ground and does not follow VIN. XMRD adds a share that grows exponentially with the rise
+* itself, because a falling load needs the gate to keep moving at the end of its ramp.
+XCFP VOUT SP cap_cmim w=52u l=52u ; 4 pF
+XCVP VIN SP cap_cmim w=38u l=38u ; 2.1 pF
+XPS SP VBP VIN VIN sg13_hv_pmos w=2u l=1u ; 2 uA
+XMCP N1 VSS SP SP sg13_hv_pmos w=2u l=1u ; narrow, so SP stays above N1
+XNR1 N1 N1 VSS VSS sg13_hv_nmos w=4u l=2u
+XNR2 DH N1 VSS VSS sg13_hv_nmos w=8u l=2u ng=2 ; long, so a high VIN does not lift it to the threshold
 XRGD NGD GD VSS rppd w=0.5u l=770u b=0 ; 400k, 0.8 us with XCGD
 XCGD VOUT GD cap_cmim w=37u l=37u ; 2 pF
-XMRD DH GD VSS VSS sg13_hv_nmos w=10u l=1u ; 2 uA at rest
-XMH DH VBP VIN VIN sg13_hv_pmos w=3u l=1u ; threshold 3 uA
+XMRD DH GD VSS VSS sg13_hv_nmos w=10u l=2u ; 2 uA at rest
+XMH DH VBP VIN VIN sg13_hv_pmos w=7u l=1u ng=7 ; threshold 7 uA against 6 uA at rest
 XMDU DH DH VIN VIN sg13_hv_pmos w=2u l=0.5u
-XMU VG DH VIN VIN sg13_hv_pmos w=20u l=0.5u ng=4 ; ten times XMDU
+XMU VG DH VIN VIN sg13_hv_pmos w=40u l=0.5u ng=8 ; twenty times XMDU
 
 * INNER COMPENSATION
-XCM2 VOUT VG cap_cmim w=80u l=80u ; inner Miller 9.6 pF damps the VG and VOUT pair at 100 uA
+XCM2 VOUT VG cap_cmim w=102u l=102u ; inner Miller 15.6 pF damps the local loop through VG at 100 uA
 
 * PASS OFF
 XSVG VG PASSON VIN VIN sg13_hv_pmos w=2u l=0.45u ; ties VG to VIN while PASSOFF
@@ -62,7 +71,9 @@ XSVG VG PASSON VIN VIN sg13_hv_pmos w=2u l=0.45u ; ties VG to VIN while PASSOFF
 CWVG VG VSS 50f
 CWNS NS VSS 10f
 CWGN GN VSS 5f
+CWSP SP VSS 5f
 CWGD GD VSS 5f
+CWN1 N1 VSS 5f
 CWSN SN VSS 5f
 CWP1 P1 VSS 5f
 CWDX DX VSS 10f
