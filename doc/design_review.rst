@@ -3,9 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. They worked concrete
 cases by hand from the requirements, the plan and the kit's model files, and nothing was simulated in
-the review. A second reading of the plan added cases 12 and 13. Each case below was fixed in the plan
-or the design, and the last column names the run that covers it. Where that run still misses, the
-miss is listed in ``signoff/pending``.
+the review. A second reading of the plan added cases 12 and 13, and the review of the first cut added
+cases 14 to 16. Each case below was fixed in the plan or the design, and the last column names the
+run that covers it. Where that run still misses, the miss is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -36,11 +36,11 @@ miss is listed in ``signoff/pending``.
      - A 50 mA/us edge empties 200 pF by 200 mV in 40 ns; a 2 V/us gate slew gives about 0.8 V of
        undershoot, worse at fast_hot where the MIM capacitance is 0.9 of nominal.
      - serious
-     - A capacitively coupled fast path: Cf from VOUT drives a PMOS into the pull-down's mirror and
-       an NMOS into the pull-up's mirror, so either edge adds gate current that grows with the
-       step, with 2 uA idle. The row is still missed and stays pending.
-     - ``loadstep`` with 0 and 100 pF external, printing the charge deficit and the VG movement in
-       the first 50 ns.
+     - The driver has a class-B sink and a class-B source on VG, each fed from VOUT through 4 pF
+       into a common-gate device and a mirror with a threshold, so each is off at rest and gives
+       several hundred microamperes on a dip or a rise (case 14).
+     - ``loadstep`` with 0 and 100 pF external at every corner, taking both extremes over both
+       edges and printing the charge deficit and the VG movement in the first 50 ns.
    * - 4
      - With both compensation capacitors returning to the first stage, gain2 and the pass form a
        nearly undamped pole pair at light load, and the loop gain crosses unity again.
@@ -110,3 +110,34 @@ miss is listed in ``signoff/pending``.
      - Both down-shifter inverters run from VDDD and a weak pull-down holds the input low without
        VIN.
      - ``lshift_tb`` with VIN at 0 V; supply-order runs check that READY stays low without VIN.
+   * - 14
+     - Load step 263 to 309 mV at every corner on the first cut. VG carries about 30 pF and is pulled
+       down by a 12 uA source, and the fast path reaches VG only through a mirror input, so VG moves
+       118 to 170 mV in the first 50 ns where about 130 mV is needed within 30 ns.
+     - serious
+     - Common-gate detectors with ground-referred gates pass Cf dVOUT/dt (and an exponential share
+       of the dip in the first nanoseconds) into mirrors of gain 40 behind a threshold; the rise side
+       adds a proportional share for the end of a falling ramp. See the design failure notes (Load
+       step) for the analysis and attempts 4 to 6.
+     - ``loadstep`` at every corner with 0 and 100 pF (``load_step``, and ``load_step_stretch``, which
+       is still missed).
+   * - 15
+     - The detector adds a local loop (VOUT, detector, VG, pass) that the FB_TAP/FB break does not
+       see. The first cut already rang at 100 uA while Tian at FB read 124 deg.
+     - serious
+     - The detector paths are class-B and add no small-signal gain. The inner Miller capacitor is
+       raised to 16.8 pF, which sets the margin of the local loop at 100 uA and 100 pF.
+     - ``stab_vg``, a Tian break between the driver and the pass gate at 100 uA, 1 mA and 50 mA with
+       0 and 100 pF, at least 45 deg over every unity crossing (``gate_loop_margin``);
+       ``smallstep``, 100 uA to 200 uA and back with 100 ns edges, at most two alternating
+       excursions beyond 10% of the first peak (``light_step_ringing``).
+   * - 16
+     - With 1 mA load and VIN moving across its range in 1 us, VG lags VIN and the first cut's output
+       falls to 26 mV and rises to 1.65 V. A derivative detector alone restores the current but
+       leaves the output off by 100 mV after each edge while the error amplifier slews back.
+     - serious
+     - Capacitors from VIN into both common-gate sources feed the current that the VOUT side of the
+       gate needs while VIN moves, so the output moves little and the error amplifier does not wind
+       up.
+     - ``linetran``, VIN 1.8 to 3.3 V and back with 1 us edges at 1 mA, output within 1.08 to
+       1.32 V at every corner (``line_transient_low``, ``line_transient_high``).

@@ -18,14 +18,14 @@ XMND IBIASF IBIASF VSS VSS sg13_hv_nmos w=2u l=2u ; 2 uA from the bias block
 XMNS VBP IBIASF VSS VSS sg13_hv_nmos w=2u l=2u
 XMPD VBP VBP VIN VIN sg13_hv_pmos w=2u l=1u
 XMFP IBIAS VBP VIN VIN sg13_hv_pmos w=2u l=1u ; fixed 2 uA share of the pull-down input
-XRFN IBIASF GN VSS rppd w=0.5u l=192u b=0 ; 100k, 0.1 us with XCFN
-XCFN VOUT GN cap_cmim w=26u l=26u ; 1 pF, a larger share lowers the margin of the local loop at 100 uA
+XRFN IBIASF GN VSS rppd w=0.5u l=192u b=0 ; 100k, 0.2 us with XCFN
+XCFN VOUT GN cap_cmim w=37u l=37u ; 2 pF
 XMFN V2 GN VSS VSS sg13_hv_nmos w=2u l=2u ; linear share of a rise into the pull-up
 
 * DETECTOR BIAS
 XPR NBC VBP VIN VIN sg13_hv_pmos w=1u l=1u ; 1 uA into the CG replica stack
 XMBC NBC NBC NBS VSS sg13_hv_nmos w=10u l=1u ; replica of XMCN
-XMBS NBS NBS VSS VSS sg13_hv_nmos w=1u l=2u ; replica of XMSN, keeps SN near 0.6 V
+XMBS NBS NBS VSS VSS sg13_hv_nmos w=4u l=1u ; replica of XMSN, wide so that XMCN stays saturated at VIN 1.8 V
 XPG NGD VBP VIN VIN sg13_hv_pmos w=2u l=1u ; 2 uA
 XMGD NGD NGD VSS VSS sg13_hv_nmos w=10u l=2u ; weak-inversion unit of XMRD
 
@@ -34,11 +34,11 @@ XMGD NGD NGD VSS VSS sg13_hv_nmos w=10u l=2u ; weak-inversion unit of XMRD
 * XPF2 copies it twice into DX against the 5 uA of XMT, so the sink is off at rest.
 * XCVS adds the current that a falling VIN needs to move the VOUT side of the gate.
 XCFS VOUT SN cap_cmim w=52u l=52u ; 4 pF
-XCVS VIN SN cap_cmim w=34u l=34u ; 1.7 pF
-XMSN SN NBS VSS VSS sg13_hv_nmos w=2u l=2u ng=2 ; 2 uA, sets the CG's input time constant with XCFS
+XCVS VIN SN cap_cmim w=28u l=28u ; 1.2 pF
+XMSN SN NBS VSS VSS sg13_hv_nmos w=8u l=1u ng=2 ; 2 uA, sets the CG's input time constant with XCFS
 XMCN P1 NBC SN VSS sg13_hv_nmos w=10u l=1u
-XPF1 P1 P1 VIN VIN sg13_hv_pmos w=2u l=2u
-XPF2 DX P1 VIN VIN sg13_hv_pmos w=4u l=2u ng=2 ; long, so a high VIN does not lift it to the threshold
+XPF1 P1 P1 VIN VIN sg13_hv_pmos w=8u l=2u ng=2 ; wide, so P1 keeps XMCN saturated at VIN 1.8 V
+XPF2 DX P1 VIN VIN sg13_hv_pmos w=16u l=2u ng=4 ; long, so a high VIN does not lift it to the threshold
 XMT DX IBIASF VSS VSS sg13_hv_nmos w=5u l=2u ng=5 ; threshold 5 uA
 XMDD DX DX VSS VSS sg13_hv_nmos w=2u l=0.5u
 XMS VG DX VSS VSS sg13_hv_nmos w=40u l=0.5u ng=8 ; twenty times XMDD
@@ -62,7 +62,7 @@ XMDU DH DH VIN VIN sg13_hv_pmos w=2u l=0.5u
 XMU VG DH VIN VIN sg13_hv_pmos w=40u l=0.5u ng=8 ; twenty times XMDU
 
 * INNER COMPENSATION
-XCM2 VOUT VG cap_cmim w=102u l=102u ; inner Miller 15.6 pF damps the local loop through VG at 100 uA
+XCM2 VOUT VG cap_cmim w=106u l=106u ; inner Miller 16.8 pF, sized for the margin of the local loop at 100 uA and 100 pF
 
 * PASS OFF
 XSVG VG PASSON VIN VIN sg13_hv_pmos w=2u l=0.45u ; ties VG to VIN while PASSOFF

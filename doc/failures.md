@@ -33,7 +33,8 @@ unless another corner is named.
 
 ## Load step
 
-The load-step row (200 mV) is missed. Three attempts are recorded, at tt with no external capacitor:
+The first three attempts kept the first cut's driver topology and changed sizes only, at tt with no
+external capacitor:
 
 1. Baseline nested Miller loop: 507 mV undershoot, 457 mV overshoot (``loadstep``). The output fell 270 mV
    in the first 60 ns while the pull-down could slew VG at only 0.2 V/us.
@@ -45,6 +46,85 @@ The load-step row (200 mV) is missed. Three attempts are recorded, at tt with no
 
 Cf into the self-cascode split node of the pull-down had no effect, because the triode lower device
 takes most of the injected current.
+
+### Analysis for a new driver
+
+A 50 mA/us edge empties 180 pF (fast corner) by 200 mV in about 38 ns if the pass current does not move.
+From 100 uA the pass needs about 130 mV more gate drive to reach 3 mA, so VG must fall by that much
+within about 30 ns of the dip's start. With 20 pF of pass gate and the inner Miller capacitor that is
+100 to 150 uA taken from VG directly, against 12 uA from the first cut's pull-down.
+
+The driver therefore gets two class-B paths onto VG, a sink for a falling VOUT and a source for a
+rising one, each off at rest so that neither adds quiescent current on VG nor gain in the small-signal
+loop:
+
+- Cf (4 pF) from VOUT into the source of a common-gate device idling at 2 uA. In the first tens of
+  nanoseconds the source follows about 70% of the dip and the device's current grows exponentially
+  with it (about 90 mV a decade). Once the device conducts, it passes Cf dVOUT/dt.
+- That current is mirrored into a node that holds a fixed threshold current (5 to 7 uA against 4 to
+  6 uA at rest), so nothing flows onward at rest. The excess is mirrored 20 times onto VG.
+- Integrated on the gate, a derivative current gives a VG movement of N Cf dVOUT / C_G, about four
+  times the dip. It acts as an active Miller capacitor and adds damping, not integral action, so it
+  does not ring against the output capacitor.
+- Both common-gate devices have their gates referred to ground (the rise path's PMOS has its gate on
+  VSS), so a VIN edge does not trigger them. Capacitors from VIN into their sources add the current
+  that the VOUT side of the gate (Cgd plus the inner Miller capacitor) needs when VIN moves.
+- The thresholds compare an NMOS against a PMOS mirror of the same reference. Their output devices
+  have 2 um channels, so that channel-length modulation at VIN 3.3 V does not lift the rest current
+  over the threshold.
+
+### Attempts with the new driver
+
+Deviations below take both extremes over both edges (see the bench note below). ``charge_deficit_pc``
+and ``vg_move_50ns_mv`` are the ``loadstep`` figures of the same runs.
+
+4. Class-B fall path (common gate, x4 and x10 mirrors, threshold 0.25 uA at the common gate) and a
+   proportional rise path (NMOS gate coupled from VOUT through 2 pF and 400k, excess over a PMOS
+   threshold mirrored x10 onto VG). The first cut's VIN-referenced GP coupling was removed.
+   Deviation 127.8 / 124.3 mV (tt, 0 / 100 pF), 139.9 / 138.0 mV (slow_cold), 131.4 / 126.1 mV
+   (fast_hot). Charge deficit 13.5, 16.4 and 12.5 pC, VG movement 161 to 204 mV. Phase margin at
+   FB 60.6 deg at worst (fast_hot, 100 uA, 100 pF), iq 51.0 uA (tt), dropout 143.9 mV. Missed
+   elsewhere: the line transient fell to 0.846 V (tt, ``linetran`` with 10 us holds), because the
+   derivative sink cannot hold a steady current while VIN falls, and the new ``stab_vg`` read
+   39.0 deg at tt, 100 uA, 100 pF (the first cut reads 38.3 deg there).
+5. Both paths derivative (a PMOS common gate for the rise), VIN feed-forward capacitors into both
+   common-gate sources and the inner Miller capacitor raised to 14.4 pF for ``stab_vg``. Undershoot
+   132 mV but overshoot 207.8 mV (tt, 0 pF), charge deficit 20.2 pC, VG movement 157 mV. Cause: at
+   the end of a falling ramp the gate must keep moving at about 1.5 V/us, and a derivative path
+   delivers that only while VOUT keeps rising. The line transient read 1.005 / 1.327 V (tt). Not
+   committed.
+6. Attempt 5 plus the proportional share of attempt 4 in the rise path, both common gates at 2 uA,
+   x2 and x20 mirrors, long mirror devices, inner Miller capacitor 16.8 pF and XCFN 2 pF (commit
+   after this note). Deviation 141.4 / 138.1 mV (tt), 173.5 / 173.4 mV (slow_cold), 142.2 / 135.9 mV
+   (fast_hot). Met at every corner; the 120 mV stretch is missed (see below for the figures of the
+   committed cut).
+
+The 120 mV stretch is missed by 18 to 55 mV. The first 40 ns are set by the common gate's turn-on
+(its source must fall about 60 mV before the sink reaches 100 uA) and by the charging of the 40 um
+sink's gate. At slow_cold the ramp itself adds about 90 mV, because VG must fall 0.47 V in 1 us and
+only the main pull-down (12 uA) and a weak derivative current hold it there. A proportional share on
+the fall side would need a device whose current rises as VOUT falls with a ground-referred gate,
+which the 1.8 V supply does not leave room for.
+
+Other failures met on the way:
+
+- **The bench hid part of the deviation.** The first ``loadstep`` took the minimum over the rising
+  edge and the maximum over the falling edge only. The first cut also fell to 0.965 V after the falling
+  edge (236 mV, tt). Fix: both extremes over both edges.
+- **GP coupling fooled by VIN edges.** Attempt 3's PMOS gate was biased from a VIN-referred diode
+  through 100k, so a 1.5 V/us VIN edge left it 300 mV behind and switched the pull-down fully on.
+  Fix: XMFP is a fixed 2 uA share of the pull-down input.
+- **Rise path on at rest.** With XMCP at 10/1 um its source sat 40 mV above N1 and the rise threshold
+  was crossed at rest (DH 1.91 V at tt). Fix: XMCP 2/1 um, wider XNR1.
+- **Threshold crossed at VIN 3.3 V.** With 1 um mirror outputs the rest current rose over the rise
+  threshold at slow_cold 3.3 V, the source stayed on and held V1 at 0.12 V and VOUT 70 mV low for
+  18 us (``linetran``). Fix: 2 um output devices; a DC sweep of VIN from 1.8 to 3.3 V at each corner
+  now keeps DX below 0.17 V and DH within 0.21 V of VIN.
+- **Fall path dead at slow_cold 1.8 V.** P1 sat at 0.77 V and SN at 0.75 V, so XMCN was in triode
+  and the slow_cold deviation was 236 mV. Fix: wider XPF1 and XMBS (P1 0.91 V, SN 0.69 V).
+- **Line transient after an edge.** A derivative path restores the current but not the voltage, so the
+  output stayed 100 mV off after each VIN edge while the error amplifier slewed V1 back at 0.1 V/us.
+  Fix: the VIN feed-forward capacitors, so the output moves little during the edge.
 
 ## Bias
 
