@@ -25,9 +25,9 @@ set num_threads=1
 * KLU and a looser reltol keep the whole-circuit run short; the start is a power-on from zero
 option method=gear reltol=1e-3 klu
 save v(vddd) v(tr0) v(tr1) v(tr2) v(tr3) v(tr4) v(xdut.v1) v(xdut.vd) v(xdut.strobed) v(xdut.cald)
-* Calibration ends 5 + 3 + 24 + 21 clocks after time zero at tt and after 56 us at slow_cold, so the
-* code is read 1 us after CAL falls.
-tran 50n 80u 0 20n uic
+* Calibration ends 5 + 3 + 48 + 21 clocks after time zero at tt and a few clocks later at slow_cold,
+* where the monitor releases later, so the run goes to 100 us and the code is read 1 us after CAL falls.
+tran 50n 100u 0 20n uic
 let logic_half = 0.5*v(vddd)[length(v(vddd))-1]
 meas tran t_end when v(xdut.cald)=$&logic_half fall=1
 let t_code = t_end + 1u
