@@ -7,7 +7,7 @@ BENCHES := enable offset_raw trimdac stab startup dropout psr loadstep iq
 include mk/ctrl.mk
 include mk/layout.mk
 
-.PHONY: all test signoff project-tests pending crossings enable $(addprefix bench-,$(BENCHES)) clean
+.PHONY: all test signoff project-tests pending crossings crossings-core enable $(addprefix bench-,$(BENCHES)) clean
 
 all: ctrl layout
 
@@ -40,6 +40,12 @@ crossings:
 	mkdir -p build
 	set -o pipefail; signoff sim tests/crossings/crossings.toml comp_tb supgood_tb lshift_tb softstart_tb bias_tb startup \
 	  --corner $(CROSSINGS) -j 2 --out build/crossings | tee build/crossings.log
+
+# the regulation loop's benches at the same crossings, with the drawn ea
+crossings-core: all
+	mkdir -p build
+	set -o pipefail; signoff sim tests/crossings/crossings.toml trimdac stab stab_vg psr loadstep linetran smallstep \
+	  --corner $(CROSSINGS) -j 3 --out build/crossings-core | tee build/crossings-core.log
 
 clean:
 	rm -rf build

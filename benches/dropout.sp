@@ -1,8 +1,8 @@
 dropout: whole regulator in RUN at 50 mA with VIN swept down after READY
 .include $ROOT/spice/thuvel.sp
-* supplies ramp in from zero; VIN sits at 1.8 V through the enable, then sweeps down slowly enough
+* supplies ramp in from zero; VIN sits at the corner's 1.8 V through the enable, then sweeps down slowly enough
 * to be quasi-static while the supply monitor stays in the loop
-VIN vin 0 pwl(0 0 2u 1.8 180u 1.8 280u 1.3)
+VIN vin 0 pwl(0 0 2u {vdd} 180u {vdd} 280u 1.3)
 VDDD vddd 0 pwl(0 0 2u {vddd})
 VREFS vrefs 0 pwl(0 0 2u 0.5)
 RREF vrefs vref 10k
