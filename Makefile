@@ -2,7 +2,7 @@
 SHELL  := /bin/bash
 CONFIG := signoff/thuvel.toml
 CORNER ?= tt
-BENCHES := enable offset_raw trimdac stab startup dropout psr loadstep iq
+BENCHES := enable offset_raw trimdac stab startup dropout psr loadstep iq linetran stab_vg smallstep
 
 include mk/ctrl.mk
 

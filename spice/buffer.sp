@@ -1,5 +1,5 @@
 * Pass-gate driver with class-B transient sink and source on the gate
-.subckt buffer VIN VSS V2 VG VOUT IBIAS IBIASF PASSOFF PASSON
+.subckt buffer VIN VSS V1 V2 VG VOUT IBIAS IBIASF PASSOFF PASSON
 
 * PULL-UP
 XMD V2 V2 VIN VIN sg13_hv_pmos w=4u l=1u ; diode for the gain2 and XMFN currents
@@ -53,10 +53,13 @@ XCVP VIN SP cap_cmim w=38u l=38u ; 2.1 pF
 XPS SP VBP VIN VIN sg13_hv_pmos w=2u l=1u ; 2 uA
 XMCP N1 VSS SP SP sg13_hv_pmos w=2u l=1u ; narrow, so SP stays above N1
 XNR1 N1 N1 VSS VSS sg13_hv_nmos w=4u l=2u
-XNR2 DH N1 VSS VSS sg13_hv_nmos w=8u l=2u ng=2 ; long, so a high VIN does not lift it to the threshold
+XNR2 DH N1 NE VSS sg13_hv_nmos w=8u l=2u ng=2 ; long, so a high VIN does not lift it to the threshold
 XRGD NGD GD VSS rppd w=0.5u l=770u b=0 ; 400k, 0.8 us with XCGD
 XCGD VOUT GD cap_cmim w=37u l=37u ; 2 pF
-XMRD DH GD VSS VSS sg13_hv_nmos w=10u l=2u ; 2 uA at rest
+XMRD DH GD NE VSS sg13_hv_nmos w=10u l=2u ; 2 uA at rest
+* XME lets the source act only while the error amplifier also asks for a higher gate. In the
+* soft-start ramp V1 sits near ground, and a rising output must not be pushed back there.
+XME NE V1 VSS VSS sg13_hv_nmos w=200u l=0.5u ng=20 ; weak inversion, so it passes 100 uA at the 0.62 to 0.76 V of V1 in regulation and nothing below 0.4 V
 XMH DH VBP VIN VIN sg13_hv_pmos w=7u l=1u ng=7 ; threshold 7 uA against 6 uA at rest
 XMDU DH DH VIN VIN sg13_hv_pmos w=2u l=0.5u
 XMU VG DH VIN VIN sg13_hv_pmos w=40u l=0.5u ng=8 ; twenty times XMDU
@@ -78,4 +81,5 @@ CWSN SN VSS 5f
 CWP1 P1 VSS 5f
 CWDX DX VSS 10f
 CWDH DH VSS 10f
+CWNE NE VSS 5f
 .ends buffer

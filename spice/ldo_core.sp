@@ -5,7 +5,7 @@ XBIAS VIN VSS VREF ENB ITAIL IUNIT IBIAS2 IBIAS3 IBIASC bias
 XEA VIN VSS REFI FB VOUT V1 VD ITAIL IUNIT T0 T1 T2 T3 T4 T0B T1B T2B T3B T4B
 + HALF HALFB CAL CALB V1RST V1RSTB V1HOLDB ea
 XG2 VIN VSS V1 V2 gain2
-XBUF VIN VSS V2 VG VOUT IBIAS3 IBIAS2 PASSOFF PASSON buffer
+XBUF VIN VSS V1 V2 VG VOUT IBIAS3 IBIAS2 PASSOFF PASSON buffer
 XPASS VIN VG VOUT pass
 XDIV VOUT FB_TAP VSS divider
 XCOUT VOUT VSS cout

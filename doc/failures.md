@@ -17,6 +17,12 @@ unless another corner is named.
   Cm without Rm raised a peak above 0 dB near 6 MHz at 50 mA. Cause: the outer Miller path formed a
   resonance with the VG and VOUT pair. Fix: the nested Miller scheme above, with Rm raised to 104k, which
   moved the light-load margin from 29 to 50 degrees in the development scans.
+- **Local loop through VG.** A Tian break between the driver and the pass gate (``stab_vg``) reads
+  38.3 deg on the first cut at tt, 100 uA and 100 pF, where the FB break reads 56 deg. The inner
+  Miller capacitor is the only coupling from VOUT to VG that adds damping, while XMFN's AC-coupled
+  share into the pull-up behaves like integral action near 1 MHz. Fix: inner Miller capacitor 16.8 pF.
+  With 15.6 pF and XCFN cut to 1 pF ``stab_vg`` read 47.3 deg at fast_hot, but ``smallstep`` counted
+  three excursions there with 100 pF. XCFN back at 2 pF gives two excursions and 48.8 deg.
 - **Strong-inversion load collapsed the input pair.** A 1 um wide load (to cut its mismatch) raised VD to
   1.24 V, above the pair's common source at a 0.5 V input, and the operating point sat at VOUT = 0.
   Fix: the 4 um wide load, VD near 0.91 V.
@@ -94,12 +100,13 @@ and ``vg_move_50ns_mv`` are the ``loadstep`` figures of the same runs.
    delivers that only while VOUT keeps rising. The line transient read 1.005 / 1.327 V (tt). Not
    committed.
 6. Attempt 5 plus the proportional share of attempt 4 in the rise path, both common gates at 2 uA,
-   x2 and x20 mirrors, long mirror devices, inner Miller capacitor 16.8 pF and XCFN 2 pF (commit
-   after this note). Deviation 141.4 / 138.1 mV (tt), 173.5 / 173.4 mV (slow_cold), 142.2 / 135.9 mV
-   (fast_hot). Met at every corner; the 120 mV stretch is missed (see below for the figures of the
-   committed cut).
+   x2 and x20 mirrors, 2 um mirror outputs, XPF1 and XMBS widened for headroom at 1.8 V, VIN
+   feed-forward of 1.2 pF (fall) and 2.1 pF (rise), inner Miller capacitor 16.8 pF and XCFN 2 pF. This
+   is the committed cut. Deviation 136.0 / 132.2 mV (tt, 0 / 100 pF), 172.1 / 172.0 mV (slow_cold),
+   138.7 / 130.4 mV (fast_hot). Charge deficit 20.5, 25.0 and 15.9 pC (0 pF), VG movement in the first
+   50 ns 162 / 178, 145 / 154 and 185 / 207 mV. The row is met at every corner with 0 and 100 pF.
 
-The 120 mV stretch is missed by 18 to 55 mV. The first 40 ns are set by the common gate's turn-on
+The 120 mV stretch is missed by 10 to 52 mV. The first 40 ns are set by the common gate's turn-on
 (its source must fall about 60 mV before the sink reaches 100 uA) and by the charging of the 40 um
 sink's gate. At slow_cold the ramp itself adds about 90 mV, because VG must fall 0.47 V in 1 us and
 only the main pull-down (12 uA) and a weak derivative current hold it there. A proportional share on
@@ -117,7 +124,7 @@ Other failures met on the way:
 - **Rise path on at rest.** With XMCP at 10/1 um its source sat 40 mV above N1 and the rise threshold
   was crossed at rest (DH 1.91 V at tt). Fix: XMCP 2/1 um, wider XNR1.
 - **Threshold crossed at VIN 3.3 V.** With 1 um mirror outputs the rest current rose over the rise
-  threshold at slow_cold 3.3 V, the source stayed on and held V1 at 0.12 V and VOUT 70 mV low for
+  threshold at slow_cold 3.3 V, the VG source stayed on and held V1 at 0.12 V and VOUT 70 mV low for
   18 us (``linetran``). Fix: 2 um output devices; a DC sweep of VIN from 1.8 to 3.3 V at each corner
   now keeps DX below 0.17 V and DH within 0.21 V of VIN.
 - **Fall path dead at slow_cold 1.8 V.** P1 sat at 0.77 V and SN at 0.75 V, so XMCN was in triode
