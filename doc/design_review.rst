@@ -116,11 +116,12 @@ run that covers it. Where that run still misses, the miss is listed in ``signoff
        118 to 170 mV in the first 50 ns where about 130 mV is needed within 30 ns.
      - serious
      - Common-gate detectors with ground-referred gates pass Cf dVOUT/dt (and an exponential share
-       of the dip in the first nanoseconds) into mirrors of gain 40 behind a threshold; the rise side
-       adds a proportional share for the end of a falling ramp. See the design failure notes (Load
-       step) for the analysis and attempts 4 to 6.
+       of the dip in the first nanoseconds) into mirrors of gain 40 behind a threshold. The rise side
+       adds a proportional share for the end of a falling ramp and acts only while V1 sits at its
+       regulation level, so it cannot hold the output back in the soft-start. The design failure
+       notes (Load step) hold the analysis and attempts 4 to 6.
      - ``loadstep`` at every corner with 0 and 100 pF (``load_step``, and ``load_step_stretch``, which
-       is still missed).
+       is still missed); ``enable`` and the supply-order runs for the soft-start peak.
    * - 15
      - The detector adds a local loop (VOUT, detector, VG, pass) that the FB_TAP/FB break does not
        see. The first cut already rang at 100 uA while Tian at FB read 124 deg.

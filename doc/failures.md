@@ -101,12 +101,13 @@ and ``vg_move_50ns_mv`` are the ``loadstep`` figures of the same runs.
    committed.
 6. Attempt 5 plus the proportional share of attempt 4 in the rise path, both common gates at 2 uA,
    x2 and x20 mirrors, 2 um mirror outputs, XPF1 and XMBS widened for headroom at 1.8 V, VIN
-   feed-forward of 1.2 pF (fall) and 2.1 pF (rise), inner Miller capacitor 16.8 pF and XCFN 2 pF. This
-   is the committed cut. Deviation 136.0 / 132.2 mV (tt, 0 / 100 pF), 172.1 / 172.0 mV (slow_cold),
-   138.7 / 130.4 mV (fast_hot). Charge deficit 20.5, 25.0 and 15.9 pC (0 pF), VG movement in the first
-   50 ns 162 / 178, 145 / 154 and 185 / 207 mV. The row is met at every corner with 0 and 100 pF.
+   feed-forward of 1.2 pF (fall) and 2.1 pF (rise), inner Miller capacitor 16.8 pF, XCFN 2 pF and the
+   rise path gated by V1 (see below). This is the committed cut. Deviation 136.5 / 132.2 mV (tt,
+   0 / 100 pF), 172.4 / 172.3 mV (slow_cold), 144.7 / 136.4 mV (fast_hot). Charge deficit 20.7, 25.1
+   and 16.2 pC (0 pF), VG movement in the first 50 ns 162 / 178, 145 / 154 and 184 / 206 mV. The row
+   is met at every corner with 0 and 100 pF.
 
-The 120 mV stretch is missed by 10 to 52 mV. The first 40 ns are set by the common gate's turn-on
+The 120 mV stretch is missed by 12 to 52 mV. The first 40 ns are set by the common gate's turn-on
 (its source must fall about 60 mV before the sink reaches 100 uA) and by the charging of the 40 um
 sink's gate. At slow_cold the ramp itself adds about 90 mV, because VG must fall 0.47 V in 1 us and
 only the main pull-down (12 uA) and a weak derivative current hold it there. A proportional share on
@@ -129,6 +130,12 @@ Other failures met on the way:
   now keeps DX below 0.17 V and DH within 0.21 V of VIN.
 - **Fall path dead at slow_cold 1.8 V.** P1 sat at 0.77 V and SN at 0.75 V, so XMCN was in triode
   and the slow_cold deviation was 236 mV. Fix: wider XPF1 and XMBS (P1 0.91 V, SN 0.69 V).
+- **Rise path fought the soft-start.** A soft-start ramp raises VOUT at 0.1 to 0.25 V/us, about as fast
+  as a falling load does, so the rise path held VG up while the error amplifier drove V1 to ground. The
+  output rose at only 30 mV/us and then overshot to 1.310 V (``enable`` and the VIN-late supply-order
+  run at tt, against 1.2014 V on the first cut). Fix: XME in the rise path's source, gated by V1,
+  lets it act only while V1 is near its regulation level (0.62 to 0.76 V) and not while the error
+  amplifier asks for more pass current. ``enable`` then peaks at 1.2015 V and settles in 88.0 us.
 - **Line transient after an edge.** A derivative path restores the current but not the voltage, so the
   output stayed 100 mV off after each VIN edge while the error amplifier slewed V1 back at 0.1 V/us.
   Fix: the VIN feed-forward capacitors, so the output moves little during the edge.
