@@ -23,7 +23,8 @@ corner of the same process and swap only the passives.
 The benches are `comp_tb` (comp), `supgood_tb` (supgood), `lshift_tb` (lshift_up and lshift_dn),
 `softstart_tb` (softstart), and `bias_tb` and `startup` (bias). All ran on the schematics, one
 run per bench and crossing, 24 runs in about 15 minutes on one core. The comparator is the cut
-with the 2 uA tail.
+with the 2 uA tail. The soft-start rows were run again after its change to 2 M and 3.6 pF (`signoff sim
+tests/crossings/crossings.toml softstart_tb` at the four crossings).
 
 | bench | row | limit | unit | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|---|---|
@@ -46,8 +47,8 @@ with the 2 uA tail.
 | lshift_tb | lshift_rise | at most 50 | ns | 2.781 | 1.92 | 2.781 | 1.329 |
 | lshift_tb | lshift_fall | at most 50 | ns | 8.357 | 7.081 | 8.357 | 3.782 |
 | lshift_tb | lshift_static | at most 10 | nA | 1.5e-05 | 0.1212 | 1.5e-05 | 0.2255 |
-| softstart_tb | softstart_tau | 5 to 12 | us | 9.875 | 6.822 | 6.689 | 10.04 |
-| softstart_tb | softstart_run_error | at most 0.05 | mV | 1.8e-09 | 1.8e-05 | 3.0e-09 | 7.1e-06 |
+| softstart_tb | softstart_tau | 5 to 12 | us | 9.943 | 7.044 | 6.883 | 10.18 |
+| softstart_tb | softstart_run_error | at most 0.05 | mV | 1.7e-09 | 1.8e-05 | 1.5e-09 | 7.1e-06 |
 | bias_tb | bias_tail_supply | -5 to 5 | % | -0.7131 | -0.524 | -0.7343 | -0.5104 |
 | bias_tb | bias_unit_supply | -5 to 5 | % | -0.4851 | -0.3333 | -0.5046 | -0.3241 |
 | bias_tb | bias_buffer_supply | -5 to 5 | % | -0.261 | -0.2013 | -0.2668 | -0.1975 |
