@@ -38,7 +38,7 @@ XCVS VIN SN cap_cmim w=28u l=28u ; 1.2 pF
 XMSN SN NBS VSS VSS sg13_hv_nmos w=8u l=1u ng=2 ; 2 uA, sets the CG's input time constant with XCFS
 XMCN P1 NBC SN VSS sg13_hv_nmos w=10u l=1u
 XPF1 P1 P1 VIN VIN sg13_hv_pmos w=8u l=2u ng=2 ; wide, so P1 keeps XMCN saturated at VIN 1.8 V
-XPF2 DX P1 VIN VIN sg13_hv_pmos w=16u l=2u ng=4 ; long, so a high VIN does not lift it to the threshold
+XPF2 DX P1 VIN VIN sg13_hv_pmos w=32u l=4u ng=8 ; 4 um, so that 3.3 V on its drain does not lift the rest current to the threshold
 XMT DX IBIASF VSS VSS sg13_hv_nmos w=5u l=2u ng=5 ; threshold 5 uA
 XMDD DX DX VSS VSS sg13_hv_nmos w=2u l=0.5u
 XMS VG DX VSS VSS sg13_hv_nmos w=40u l=0.5u ng=8 ; twenty times XMDD
@@ -52,15 +52,15 @@ XCFP VOUT SP cap_cmim w=52u l=52u ; 4 pF
 XCVP VIN SP cap_cmim w=38u l=38u ; 2.1 pF
 XPS SP VBP VIN VIN sg13_hv_pmos w=2u l=1u ; 2 uA
 XMCP N1 VSS SP SP sg13_hv_pmos w=2u l=1u ; narrow, so SP stays above N1
-XNR1 N1 N1 VSS VSS sg13_hv_nmos w=4u l=2u
-XNR2 DH N1 NE VSS sg13_hv_nmos w=8u l=2u ng=2 ; long, so a high VIN does not lift it to the threshold
+XNR1 N1 N1 VSS VSS sg13_hv_nmos w=8u l=2u ng=2
+XNR2 DH N1 NE VSS sg13_hv_nmos w=16u l=2u ng=4 ; long, so a high VIN does not lift it to the threshold
 XRGD NGD GD VSS rppd w=0.5u l=770u b=0 ; 400k, 0.8 us with XCGD
 XCGD VOUT GD cap_cmim w=37u l=37u ; 2 pF
 XMRD DH GD NE VSS sg13_hv_nmos w=10u l=2u ; 2 uA at rest
 * XME lets the source act only while the error amplifier also asks for a higher gate. In the
 * soft-start ramp V1 sits near ground, and a rising output must not be pushed back there.
 XME NE V1 VSS VSS sg13_hv_nmos w=200u l=0.5u ng=20 ; weak inversion, so it passes 100 uA at the 0.62 to 0.76 V of V1 in regulation and nothing below 0.4 V
-XMH DH VBP VIN VIN sg13_hv_pmos w=7u l=1u ng=7 ; threshold 7 uA against 6 uA at rest
+XMH DH VBP VIN VIN sg13_hv_pmos w=8u l=1u ng=8 ; threshold 8 uA against 6 uA at rest
 XMDU DH DH VIN VIN sg13_hv_pmos w=2u l=0.5u
 XMU VG DH VIN VIN sg13_hv_pmos w=40u l=0.5u ng=8 ; twenty times XMDU
 
