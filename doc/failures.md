@@ -113,6 +113,39 @@ only the main pull-down (12 uA) and a weak derivative current hold it there. A p
 the fall side would need a device whose current rises as VOUT falls with a ground-referred gate,
 which the 1.8 V supply does not leave room for.
 
+### Review of the new driver
+
+Figures below come from ``signoff sim`` runs of this branch with the drawn ea extracted. The
+``rest`` bench takes an operating point of ``ldo_core`` at 100 uA and 100 pF and prints the
+detectors' currents onto VG.
+
+- Enable overshoot: with the rise path already gated by V1, ``enable`` reads ``vout_peak_v`` 1.2013 V
+  (slow_cold) and 1.2016 V (fast_hot), so the soft-start ramp is no longer pushed back. Row
+  ``enable_overshoot`` (at most 1.212 V) covers it, and no driver change was needed.
+- Rest current under mismatch, first cut: ``rest`` at fast_hot over 60 samples had four samples
+  sinking 4.3 to 10.2 uA through XMS (DX up to 0.47 V). The fall replica sits 5.97 uA against a
+  7.0 uA threshold there, and the rise replica 9.16 uA against about 10.1 uA.
+- Thresholds raised to 7 uA (XMT) and 10 uA (XMH), with XNR1 and XNR2 doubled: no sample conducts
+  at rest (fast_hot, 60 samples), but ``loadstep`` at slow_cold fell to 241.8 mV (cext 0). The
+  dip sits at the end of the 1 us ramp, where only a weak derivative current over the threshold
+  holds VG, so the fall dead zone trades directly against the binding row. Not committed.
+- XMT at 6 uA and XMH at 8 uA: 213.9 mV (slow_cold, cext 0). XMT at 5 uA with XPR at 2/2 um
+  for matching: 203.0 mV, because the longer XPR gives the common gate less bias. Not committed.
+- Committed cut: XMT back at 5 uA and XPR at 1/1 um, XPF2 at 32/4 um (same W/L, less
+  channel-length modulation at 3.3 V and four times the area), XMH at 8 uA, XNR1 and XNR2 doubled
+  for matching and for the headroom of XMCP. ``rest`` at fast_hot over 60 samples: sink at most
+  0.157 uA, source at most 0.006 uA, fall replica 5.57 uA nominal against 7.0 uA (about 2.9 sigma of
+  the replica's 0.495 uA). ``stab_vg`` at 100 uA and 100 pF over 20 samples: 50.6 to 55.0 deg
+  (fast_hot), 54.9 to 59.5 deg (tt). ``loadstep`` deviation 170.8 / 166.8 mV (tt, 0 / 100 pF),
+  195.3 mV (slow_cold, 0 pF), 185.4 / 177.1 mV (fast_hot). ``iq`` 57.9 uA (tt). At slow_cold the other rows hold: phase margin 54.3 deg at worst, ``stab_vg`` 64.2 deg
+  nominal and 62.7 deg over 20 samples, ``psr`` 84.9 dB at 1 kHz, line transient 1.131 to 1.315 V,
+  2 excursions in ``smallstep``, dropout 145.1 mV. These benches were not rerun at tt and fast_hot.
+
+The review asked for a 4 sigma dead zone on the fall side. We did not reach it without losing
+``load_step`` at slow_cold; a cascode on XPF2 or a threshold taken from the replica's own branch
+is the next step. Finding 3 (XPR out of saturation below 1.75 V at slow_cold) and the 200 pF case
+of the review were not rerun here.
+
 Other failures met on the way:
 
 - **The bench hid part of the deviation.** The first ``loadstep`` took the minimum over the rising
