@@ -4,8 +4,12 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. They worked concrete
 cases by hand from the requirements, the plan and the kit's model files, and nothing was simulated in
 the review. A second reading of the plan added cases 12 and 13, and the review of the first cut added
-cases 14 to 16. Each case below was fixed in the plan or the design, and the last column names the
-run that covers it. Where that run still misses, the miss is listed in ``signoff/pending``.
+cases 14 to 16. Cases 17 to 19 come from the work on the reference and the product's dropout.
+The changed driver and enable sequence were then given, with the requirements and the plan only,
+to one more reviewer, who worked the cases through by hand and in scratch simulations with the ea
+extracted (mismatch from the kit's mismatch libraries at fixed seeds). Its findings are cases 20 to
+23. Each case below was fixed in the plan or the design, or says why not, and the last column names
+the run that covers it. Where that run still misses, the miss is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -170,3 +174,38 @@ run that covers it. Where that run still misses, the miss is listed in ``signoff
      - serious
      - The dropout bench runs the whole regulator in RUN at 50 mA and sweeps VIN down after READY.
      - Rows ``dropout`` and ``dropout_ready`` (READY still high at the dropout point), slow_cold.
+   * - 20
+     - The driver's detectors conduct at rest under mismatch at fast_hot, 3.3 V and 100 uA. Three of
+       60 samples sank 6 to 7 uA through the sink XMS, because channel-length modulation at 3.1 V
+       lifted XPF2's rest current to 5.97 uA against a 7.0 uA threshold. The gate-loop margin then
+       fell to -13 deg and the load-step bench showed a 4.3 MHz limit cycle at 100 uA.
+     - serious
+     - XPF2 at 32/4 um (same ratio, less modulation), the rise threshold raised from 7 to 8 uA, and
+       XNR1 and XNR2 doubled. Over 60 samples at fast_hot the sink now carries at most 0.16 uA at
+       rest. The fall dead zone is about 2.9 sigma, short of the 4 sigma asked for, because a
+       higher fall threshold took ``load_step`` at slow_cold over 200 mV (203 to 242 mV).
+     - Rows ``detector_sink_rest`` and ``detector_source_rest`` (bench ``rest``, 20 samples at
+       fast_hot, at most 1 uA; 60 samples were run once while mending) and ``gate_loop_mismatch`` (``stab_vg``, 20 samples at tt and
+       fast_hot, at least 45 deg).
+   * - 21
+     - The rise detector fought the soft-start ramp. It held VG at its light-load level while V1
+       was saturated, and VOUT overshot to 1.350 V at slow_cold and 1.321 V at fast_hot before
+       READY.
+     - serious
+     - The rise path is gated by V1, so it acts only while V1 is at its regulation level. The peak
+       is 1.2013 V at slow_cold and 1.2016 V at fast_hot.
+     - Row ``enable_overshoot`` (``enable.vout_peak_v`` at most 1.212 V, every corner).
+   * - 22
+     - The fall detector's bias stack loses its headroom below about 1.75 V at slow_cold. At 1.43 V
+       and 50 mA XPR has 10 mV across it and the common gate XMCN falls into triode.
+     - minor
+     - None yet. The specification's supply range ends at 1.8 V, where XPR keeps 51 mV over its
+       saturation voltage. Below 1.8 V only the dropout bench runs, and it regulates there.
+     - ``dropout`` at slow_cold (145 mV). No row holds the detector's bias below 1.8 V.
+   * - 23
+     - The rise detector's common gate XMCP sits just below saturation at rest (175 mV against
+       209 mV at tt).
+     - minor
+     - XNR1 was doubled with case 20, which should give XMCP more headroom. It was not measured
+       again.
+     - Not covered by a row; the load-step and line-transient rows hold the rise path's function.
