@@ -62,10 +62,35 @@ repeat its transistor corners.
 We found no block that stops working or misses a row at a crossing, so no row was added and no
 block was changed for this step.
 
+## Regulation loop at the crossings
+
+`make crossings-core` runs the loop's benches (`trimdac`, `stab`, `stab_vg`, `psr`, `loadstep`,
+`linetran`, `smallstep`) at the same four crossings, with the drawn ea extracted and every other
+block as its schematic. The table gives the worst value of each row at each crossing, from the run
+of the committed driver (14 minutes on three cores). The stretch rows are printed for reference.
+
+| row | limit | unit | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|---|
+| trim_span_up | at least 16 | mV | 16.75 | 17.54 | 16.8 | 17.37 |
+| trim_span_down | at least 16 | mV | 16.75 | 17.54 | 16.8 | 17.37 |
+| phase_margin | at least 45 | deg | 54.33 | 45.71 | 48.19 | 53.01 |
+| psr_1k | at least 50 | dB | 84.95 | 83.84 | 87.36 | 82.17 |
+| psr_100k (stretch) | at least 28 | dB | 14.43 (miss) | 19.83 (miss) | 20.52 (miss) | 13.8 (miss) |
+| load_step | at most 200 | mV | 195.3 | 207.4 (miss) | 191.6 | 180.5 |
+| load_step_stretch | at most 120 | mV | 195.3 (miss) | 207.4 (miss) | 191.6 (miss) | 180.5 (miss) |
+| line_transient_low | at least 1.08 | V | 1.131 | 1.084 | 1.078 (miss) | 1.132 |
+| line_transient_high | at most 1.32 | V | 1.315 | 1.317 | 1.314 | 1.318 |
+| gate_loop_margin | at least 45 | deg | 64.17 | 51.52 | 61.31 | 56.25 |
+| light_step_ringing | at most 2 |  | 2 | 3 (miss) | 2 | 2 |
+| gate_loop_mismatch (20 samples) | at least 45 | deg | 62.72 | 49.75 | 59.87 | 38.79 (miss, sample 18) |
+
+A first run of the driver before its mismatch mend (its attempt 6 with the V1 gate) met every
+binding row at every crossing: load step 135 to 173 mV, phase margin 47.2 deg at worst
+(ff_hot_low, 100 uA, 100 pF), line transient 1.145 to 1.296 V. The mend (design review, case 20)
+slowed the fall path and cost the misses above. They are listed in `signoff/pending` under
+`crossings`.
+
 ## Not run here
 
-- The `ldo_core` benches (`stab`, `psr`, `loadstep`, `trimdac`) are crossed once the new
-  pass-gate driver is in, because the driver changes the loop that they measure. They stay on
-  the pending list under `crossings`.
 - The comparator's offset (`comp_offset`, 20 mismatch samples) and the whole-circuit benches
   (`enable`, the supply-order runs, `calibration`) were not run at the crossings.
