@@ -28,18 +28,22 @@ XMBC NBC NBC NBS VSS sg13_hv_nmos w=10u l=1u ; replica of XMCN
 XMBS NBS NBS VSS VSS sg13_hv_nmos w=4u l=1u ; replica of XMSN, wide so that XMCN stays saturated at VIN 1.8 V
 XPG NGD VBP VIN VIN sg13_hv_pmos w=2u l=1u ; 2 uA
 XMGD NGD NGD VSS VSS sg13_hv_nmos w=10u l=2u ; weak-inversion unit of XMRD
+XNCB VCAS IBIASF VSS VSS sg13_hv_nmos w=1u l=2u ; 1 uA, half of XMND
+XPCD VCAS VCAS VIN VIN sg13_hv_pmos w=1u l=4u ; narrow and long, so its VSG exceeds XPC's by the drop XPF2 keeps
 
 * FALL DETECTOR
 * A falling VOUT pulls SN down through XCFS, so XMCN passes Cf dVOUT/dt on top of its 2 uA.
-* XPF2 copies it twice into DX against the 5 uA of XMT, so the sink is off at rest.
+* XPF2 copies it twice into DX against the 5 uA of XMT, so the sink is off at rest. XMT takes
+* its gate from the replica stack that also sets XMSN, so the dead zone holds its ratio over VIN.
 * XCVS adds the current that a falling VIN needs to move the VOUT side of the gate.
 XCFS VOUT SN cap_cmim w=52u l=52u ; 4 pF
 XCVS VIN SN cap_cmim w=28u l=28u ; 1.2 pF
 XMSN SN NBS VSS VSS sg13_hv_nmos w=8u l=1u ng=2 ; 2 uA, sets the CG's input time constant with XCFS
 XMCN P1 NBC SN VSS sg13_hv_nmos w=10u l=1u
 XPF1 P1 P1 VIN VIN sg13_hv_pmos w=8u l=2u ng=2 ; wide, so P1 keeps XMCN saturated at VIN 1.8 V
-XPF2 DX P1 VIN VIN sg13_hv_pmos w=32u l=4u ng=8 ; 4 um, so that 3.3 V on its drain does not lift the rest current to the threshold
-XMT DX IBIASF VSS VSS sg13_hv_nmos w=5u l=2u ng=5 ; threshold 5 uA
+XPF2 DC P1 VIN VIN sg13_hv_pmos w=16u l=2u ng=4 ; twice XPF1, short so that P1 stays light
+XPC DX VCAS DC VIN sg13_hv_pmos w=16u l=1u ng=4 ; cascode, holds XPF2 near 0.4 V VSD at every VIN
+XMT DX NBS VSS VSS sg13_hv_nmos w=20u l=1u ng=5 ; threshold 5 uA, five times XMBS so that it follows the replica over VIN
 XMDD DX DX VSS VSS sg13_hv_nmos w=2u l=0.5u
 XMS VG DX VSS VSS sg13_hv_nmos w=40u l=0.5u ng=8 ; twenty times XMDD
 XSDX DX PASSOFF VSS VSS sg13_hv_nmos w=1u l=0.45u ; sink off while PASSOFF
@@ -60,7 +64,7 @@ XMRD DH GD NE VSS sg13_hv_nmos w=10u l=2u ; 2 uA at rest
 * XME lets the source act only while the error amplifier also asks for a higher gate. In the
 * soft-start ramp V1 sits near ground, and a rising output must not be pushed back there.
 XME NE V1 VSS VSS sg13_hv_nmos w=200u l=0.5u ng=20 ; weak inversion, so it passes 100 uA at the 0.62 to 0.76 V of V1 in regulation and nothing below 0.4 V
-XMH DH VBP VIN VIN sg13_hv_pmos w=8u l=1u ng=8 ; threshold 8 uA against 6 uA at rest
+XMH DH VBP VIN VIN sg13_hv_pmos w=7u l=1u ng=7 ; threshold 7 uA against 6 uA at rest
 XMDU DH DH VIN VIN sg13_hv_pmos w=2u l=0.5u
 XMU VG DH VIN VIN sg13_hv_pmos w=40u l=0.5u ng=8 ; twenty times XMDU
 
@@ -80,6 +84,8 @@ CWN1 N1 VSS 5f
 CWSN SN VSS 5f
 CWP1 P1 VSS 5f
 CWDX DX VSS 10f
+CWDC DC VSS 5f
+CWCB VCAS VSS 5f
 CWDH DH VSS 10f
 CWNE NE VSS 5f
 .ends buffer

@@ -143,9 +143,45 @@ detectors' currents onto VG.
   2 excursions in ``smallstep``, dropout 145.1 mV. These benches were not rerun at tt and fast_hot.
 
 The review asked for a 4 sigma dead zone on the fall side. We did not reach it without losing
-``load_step`` at slow_cold; a cascode on XPF2 or a threshold taken from the replica's own branch
-is the next step. Finding 3 (XPR out of saturation below 1.75 V at slow_cold) and the 200 pF case
-of the review were not rerun here.
+``load_step`` at slow_cold, and the 32/4 um mirror also cost speed at the crossings (``load_step``
+207.4 mV at ff_hot_low, ``line_transient_low`` 1.078 V at ss_bcs, ``light_step_ringing`` 3 at
+ff_hot_low with 100 pF, ``gate_loop_mismatch`` 38.8 deg at ff_wcs). The next three cuts recover it.
+
+- XPF2 back at 16/2 um with a PMOS cascode XPC on its drain, gate from a long diode XPCD on VIN fed
+  with 1 uA (run ``build/sim/a1_rest``, ``a1_ls_sc``). XPF2 then sits at 0.40 V VSD at fast_hot and
+  copies exactly twice XPF1, and P1 carries a third of the former gate area. ``loadstep`` read
+  179.9 / 179.7 mV (slow_cold, 0 / 100 pF), but ``rest`` at fast_hot missed with 3 of 20 samples
+  sinking up to 8.77 uA. The fall replica is 5.89 uA nominal there, because XPR's own channel-length
+  modulation at 3.3 V lifts the common-gate current (2.96 uA) over IBIASF (2.65 uA).
+- XMT moved from IBIASF to NBS (20/1 um, five times XMBS), so the threshold follows the current
+  that sets XMSN and the dead zone stays near 0.8 of the threshold at every VIN (runs ``a2_rest``,
+  ``a2_ls_sc``, ``a2_cross``). ``rest`` at fast_hot over 20 samples: sink at most 0.0036 uA, DX at
+  most 0.12 V. ``loadstep`` 161.5 / 160.8 mV (slow_cold). At the crossings ``load_step`` still read
+  207.9 mV at ff_hot_low with 0 pF, now from the overshoot (the undershoot was 167.2 mV), so the
+  rise threshold binds there.
+- XMH back at 7 uA. This is the committed cut. ``rest`` at fast_hot over 20 samples: source at most
+  0.023 uA, sink at most 0.0036 uA (``a3_rest``). At the crossings ``load_step`` reads 168.6 / 161.4 mV
+  (ff_hot_low, 0 / 100 pF, ``a3_cross_ls``), ``line_transient_low`` 1.1448 V at ss_bcs,
+  ``light_step_ringing`` 3 at ff_hot_low with 100 pF as before (``a3_cross``) and
+  ``gate_loop_mismatch`` 54.3 deg at ff_wcs over 20 samples (``a3_cross_vg``).
+
+Figures of the committed cut at the locked corners (run ``build/sim/a3_locked``):
+
+| Row | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| ``load_step``, 0 / 100 pF (mV) | 147.9 / 143.0 | 161.4 / 160.8 | 154.2 / 147.3 |
+| ``line_transient_low`` (V) | 1.1478 | 1.1456 | 1.1493 |
+| ``line_transient_high`` (V) | 1.2947 | 1.2983 | 1.2908 |
+| ``light_step_ringing`` | 2 | 2 | 2 |
+| ``gate_loop_mismatch``, 20 samples (deg) | 54.7 to 59.4 | | 48.6 to 53.1 |
+
+``phase_margin`` is 46.8 deg at worst (fast_hot, 100 uA, 100 pF), ``gate_loop_margin`` 51.6 deg at
+worst (same point), ``psr_1k`` 83.9 dB at worst and ``iq`` 59.3 uA at tt (1.4 uA more for the cascode
+bias). The stretch rows stay missed (``load_step_stretch`` and ``psr_100k``, 14.4 dB at slow_cold).
+We did not run ``psr_100k`` on the previous cut, so we cannot say whether this cut moved it. The rise
+side has no cascode yet, so its dead zone still shrinks with VIN, and ``light_step_ringing`` at
+ff_hot_low with 100 pF is the row that remains. Finding 3 (XPR out of saturation below 1.75 V at
+slow_cold) and the 200 pF case of the review were not rerun here.
 
 Other failures met on the way:
 
