@@ -176,8 +176,8 @@ Figures of the committed cut at the locked corners (run ``build/sim/a3_locked``)
 | ``gate_loop_mismatch``, 20 samples (deg) | 54.7 to 59.4 | | 48.6 to 53.1 |
 
 ``phase_margin`` is 46.8 deg at worst (fast_hot, 100 uA, 100 pF), ``gate_loop_margin`` 51.6 deg at
-worst (same point), ``psr_1k`` 83.9 dB at worst and ``iq`` 59.3 uA at tt (1.4 uA more for the cascode
-bias). The stretch rows stay missed (``load_step_stretch`` and ``psr_100k``, 14.4 dB at slow_cold).
+worst (same point), ``psr_1k`` 83.9 dB at worst and ``iq`` 59.3 uA at tt (1.4 uA more than the previous
+cut, of which the cascode bias takes 1 uA). The stretch rows stay missed (``load_step_stretch`` and ``psr_100k``, 14.4 dB at slow_cold).
 We did not run ``psr_100k`` on the previous cut, so we cannot say whether this cut moved it. The rise
 side has no cascode yet, so its dead zone still shrinks with VIN, and ``light_step_ringing`` at
 ff_hot_low with 100 pF is the row that remains. Finding 3 (XPR out of saturation below 1.75 V at
