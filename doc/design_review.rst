@@ -180,10 +180,13 @@ the run that covers it. Where that run still misses, the miss is listed in ``sig
        lifted XPF2's rest current to 5.97 uA against a 7.0 uA threshold. The gate-loop margin then
        fell to -13 deg and the load-step bench showed a 4.3 MHz limit cycle at 100 uA.
      - serious
-     - XPF2 at 32/4 um (same ratio, less modulation), the rise threshold raised from 7 to 8 uA, and
-       XNR1 and XNR2 doubled. Over 60 samples at fast_hot the sink now carries at most 0.16 uA at
-       rest. The fall dead zone is about 2.9 sigma, short of the 4 sigma asked for, because a
-       higher fall threshold took ``load_step`` at slow_cold over 200 mV (203 to 242 mV).
+     - A PMOS cascode (XPC, gate from a long diode on VIN) on the fall mirror's output XPF2, so its
+       rest current no longer grows with VIN, and the fall threshold XMT taken from the replica
+       branch that sets the common gate's current, so the dead zone stays near 0.8 of the
+       threshold at every VIN. Over 20 samples at fast_hot the sink carries at most 0.004 uA and
+       the source at most 0.023 uA at rest. A first mend with a longer mirror instead of the
+       cascode also held the rest current but slowed the fall path (``load_step`` 195 mV at
+       slow_cold, 207 mV at the ff_hot_low crossing) and was replaced.
      - Rows ``detector_sink_rest`` and ``detector_source_rest`` (bench ``rest``, 20 samples at
        fast_hot, at most 1 uA; 60 samples were run once while mending) and ``gate_loop_mismatch`` (``stab_vg``, 20 samples at tt and
        fast_hot, at least 45 deg).

@@ -66,29 +66,34 @@ block was changed for this step.
 
 `make crossings-core` runs the loop's benches (`trimdac`, `stab`, `stab_vg`, `psr`, `loadstep`,
 `linetran`, `smallstep`) at the same four crossings, with the drawn ea extracted and every other
-block as its schematic. The table gives the worst value of each row at each crossing, from the run
-of the committed driver (14 minutes on three cores). The stretch rows are printed for reference.
+block as its schematic. The table gives the worst value of each row at each crossing, from one run
+of the committed driver (6.5 minutes on six cores). The stretch rows are printed for reference.
 
 | row | limit | unit | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|---|
 | trim_span_up | at least 16 | mV | 16.75 | 17.54 | 16.8 | 17.37 |
 | trim_span_down | at least 16 | mV | 16.75 | 17.54 | 16.8 | 17.37 |
-| phase_margin | at least 45 | deg | 54.33 | 45.71 | 48.19 | 53.01 |
-| psr_1k | at least 50 | dB | 84.95 | 83.84 | 87.36 | 82.17 |
+| phase_margin | at least 45 | deg | 54.35 | 45.83 | 48.22 | 53.34 |
+| psr_1k | at least 50 | dB | 84.95 | 83.89 | 87.36 | 82.26 |
 | psr_100k (stretch) | at least 28 | dB | 14.43 (miss) | 19.83 (miss) | 20.52 (miss) | 13.8 (miss) |
-| load_step | at most 200 | mV | 195.3 | 207.4 (miss) | 191.6 | 180.5 |
-| load_step_stretch | at most 120 | mV | 195.3 (miss) | 207.4 (miss) | 191.6 (miss) | 180.5 (miss) |
-| line_transient_low | at least 1.08 | V | 1.131 | 1.084 | 1.078 (miss) | 1.132 |
-| line_transient_high | at most 1.32 | V | 1.315 | 1.317 | 1.314 | 1.318 |
-| gate_loop_margin | at least 45 | deg | 64.17 | 51.52 | 61.31 | 56.25 |
+| load_step | at most 200 | mV | 161.4 | 168.6 | 156.6 | 158.3 |
+| load_step_stretch | at most 120 | mV | 161.4 (miss) | 168.6 (miss) | 156.6 (miss) | 158.3 (miss) |
+| line_transient_low | at least 1.08 | V | 1.146 | 1.149 | 1.145 | 1.146 |
+| line_transient_high | at most 1.32 | V | 1.298 | 1.291 | 1.294 | 1.295 |
+| gate_loop_margin | at least 45 | deg | 63.97 | 52.84 | 61.16 | 55.78 |
 | light_step_ringing | at most 2 |  | 2 | 3 (miss) | 2 | 2 |
-| gate_loop_mismatch (20 samples) | at least 45 | deg | 62.72 | 49.75 | 59.87 | 38.79 (miss, sample 18) |
+| gate_loop_mismatch (20 samples) | at least 45 | deg | 62.47 | 49.63 | 59.73 | 54.25 |
 
-A first run of the driver before its mismatch mend (its attempt 6 with the V1 gate) met every
-binding row at every crossing: load step 135 to 173 mV, phase margin 47.2 deg at worst
-(ff_hot_low, 100 uA, 100 pF), line transient 1.145 to 1.296 V. The mend (design review, case 20)
-slowed the fall path and cost the misses above. They are listed in `signoff/pending` under
-`crossings`.
+One row misses: `light_step_ringing` counts 3 alternating excursions at ff_hot_low (ff, 85 C,
+1.8 V) with 100 pF external, against at most 2. The gate-loop margin at that point is 52.8 deg
+nominal and 49.6 deg at worst over 20 samples, and the regulation loop's margin there is 45.8 deg.
+The waveform was not examined, so which loop adds the third excursion is not known. The miss is
+listed in `signoff/pending` under `crossings`.
+
+The driver passed through two cuts on the way (design review, case 20). The one before the mismatch
+mend met every binding row here. The first mend, with a long 32/4 um fall mirror, missed
+`load_step` (207.4 mV at ff_hot_low), `line_transient_low` (1.078 V at ss_bcs) and
+`gate_loop_mismatch` (38.8 deg at ff_wcs). The cascoded mirror of the committed cut recovers them.
 
 ## Not run here
 
