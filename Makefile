@@ -12,11 +12,11 @@ include mk/layout.mk
 all: ctrl layout
 
 # one bench at one corner while designing
-$(addprefix bench-,$(BENCHES)): bench-%: ctrl
+$(addprefix bench-,$(BENCHES)): bench-%: all
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
 # enable at typical, printing output, offset and settling time
-enable: ctrl
+enable: all
 	signoff sim $(CONFIG) enable --corner tt | tee build/enable_tt.log
 	@grep -o 'vout_v=[^,]*\|offset_mv=[^,]*\|t_settle_us=[^,]*' build/enable_tt.log
 
