@@ -160,9 +160,8 @@ in `doc/crossings.md`.
 
 ## CI time
 
-`.ci/run` took 26 min 35 s on a clean clone on 8 cores (the same run as the results), with nothing
-else on the machine, and 21 min 56 s in a second clean-clone run of the same circuits (commit 2a4bd96)
-with one other job of three cores beside it for its first minutes. The thuvel configuration's spec group took 1,555 s and used about 177 CPU
+`.ci/run` took 26 min 35 s on a clean clone on 8 cores (the same run as the results), and 21 min 56 s
+in a second clean-clone run of the same circuits (commit 2a4bd96). The thuvel configuration's spec group took 1,555 s and used about 177 CPU
 minutes. The enable bench, 63 runs of the whole circuit, dominates: one run takes 84 to 126 s
 (median 99 s) when eight run side by side, against a budget of 90 s a run. It is 60 to 70 s with the
 machine otherwise idle (`signoff sim ... enable --corner tt`). The first cut took 130 to 160 s; the
