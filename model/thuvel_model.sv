@@ -41,35 +41,37 @@ module thuvel_model #(
   // divider and output
   real beta        = 0.41667;  // FB over VOUT
   real r_div       = 480e3;    // divider, ohm
-  real c_out       = 203e-12;  // output node, F
+  real c_vout      = 226e-12;  // VOUT to ground with VG held, F
   real c_ext       = 0.0;      // external load capacitance, F
 
   // pass device: EKV saturation current and a triode limit
   real pass_is     = 0.30;     // specific current, A
   real pass_vt     = 0.55;     // threshold, V
   real pass_nut    = 0.045;    // n UT, V
-  real pass_ron    = 1.6;      // resistance with VG at ground, wires included, ohm
+  real pass_ron    = 1.9;      // resistance with VG at ground, wires included, ohm
 
   // gate node
-  real c_gate      = 40e-12;   // VG to VIN, pass gate and driver, F
-  real c_miller    = 16.8e-12; // VG to VOUT, F
-  real g_gate      = 1e-9;     // VG to VIN, driver output conductance, S
+  real c_vg        = 26.9e-12; // VG to ground with VOUT held, F
+  real c_miller    = 18.2e-12; // the part of it that goes to VOUT, F
+  real g_vg        = 0.75e-6;  // driver output conductance to VIN, S
 
-  // main path: error at FB to current into VG, two poles and a zero
-  real gm_loop     = 0.05;     // DC transconductance, A/V
-  real f_p2        = 5e6;      // Hz
-  real f_p3        = 50e6;     // Hz
-  real f_z         = 2e6;      // Hz
-  real i_sink      = 8e-6;     // gate slew limit, falling, A
-  real i_source    = 8e-6;     // gate slew limit, rising, A
+  // main path: VOUT error to current into VG, one zero and two poles
+  real g_loop      = 0.0106;   // DC transconductance, A/V
+  real f_p1        = 1.2e3;    // Hz
+  real f_z         = 200e3;    // Hz
+  real f_p2        = 6e6;      // Hz
+  real i_sink      = 5.4e-6;   // gate slew limit, falling, A
+  real i_source    = 10e-6;    // gate slew limit, rising, A
 
   // class-B detectors: current into VG against the output's slope
-  real det_fall_g  = 150e-12;  // sink per V/s of falling VOUT, A s/V
-  real det_fall_th = 0.3e6;    // dead zone, V/s
-  real det_rise_g  = 150e-12;  // source per V/s of rising VOUT, A s/V
-  real det_rise_th = 0.5e6;    // dead zone, V/s
-  real tau_det     = 5e-9;     // detector response, s
-  real i_det_max   = 2e-3;     // detector current limit, A
+  real fall_gain   = 40e-12;   // sink per V/s of falling VOUT, A s/V
+  real fall_th     = 1.5e6;    // dead zone, V/s
+  real fall_tau    = 5e-9;     // response, s
+  real fall_max    = 300e-6;   // limit, A
+  real rise_gain   = 40e-12;   // source per V/s of rising VOUT, A s/V
+  real rise_th     = 1.5e6;    // dead zone, V/s
+  real rise_tau    = 5e-9;     // response, s
+  real rise_max    = 300e-6;   // limit, A
 
   // line rejection at 1 kHz
   real psr_1k_db   = 84.0;     // dB
@@ -104,27 +106,29 @@ module thuvel_model #(
           "tau_ss":      tau_ss      = value;
           "beta":        beta        = value;
           "r_div":       r_div       = value;
-          "c_out":       c_out       = value;
+          "c_vout":      c_vout      = value;
           "c_ext":       c_ext       = value;
           "pass_is":     pass_is     = value;
           "pass_vt":     pass_vt     = value;
           "pass_nut":    pass_nut    = value;
           "pass_ron":    pass_ron    = value;
-          "c_gate":      c_gate      = value;
+          "c_vg":        c_vg        = value;
           "c_miller":    c_miller    = value;
-          "g_gate":      g_gate      = value;
-          "gm_loop":     gm_loop     = value;
-          "f_p2":        f_p2        = value;
-          "f_p3":        f_p3        = value;
+          "g_vg":        g_vg        = value;
+          "g_loop":      g_loop      = value;
+          "f_p1":        f_p1        = value;
           "f_z":         f_z         = value;
+          "f_p2":        f_p2        = value;
           "i_sink":      i_sink      = value;
           "i_source":    i_source    = value;
-          "det_fall_g":  det_fall_g  = value;
-          "det_fall_th": det_fall_th = value;
-          "det_rise_g":  det_rise_g  = value;
-          "det_rise_th": det_rise_th = value;
-          "tau_det":     tau_det     = value;
-          "i_det_max":   i_det_max   = value;
+          "fall_gain":   fall_gain   = value;
+          "fall_th":     fall_th     = value;
+          "fall_tau":    fall_tau    = value;
+          "fall_max":    fall_max    = value;
+          "rise_gain":   rise_gain   = value;
+          "rise_th":     rise_th     = value;
+          "rise_tau":    rise_tau    = value;
+          "rise_max":    rise_max    = value;
           "psr_1k_db":   psr_1k_db   = value;
           "vin_nom":     vin_nom     = value;
           "offset":      offset      = value;
@@ -198,7 +202,7 @@ module thuvel_model #(
     dac_shift = (real'(c) - 15.5) * lsb - (h ? half_cell : 0.0);
   endfunction
 
-  real residual;  // offset left at the ea's inputs, V
+  real residual;  // VREF - V(FB) that the offset leaves in regulation, V
 
   always_comb residual = offset - dac_shift(code, a_half);
 
@@ -211,14 +215,14 @@ module thuvel_model #(
   // ANALOG STATE
   real refi   = 0.0;  // soft-start output, V
   real vsg    = 0.0;  // pass source to gate, V
-  real x2     = 0.0;  // main path, states of its poles, A
-  real x3     = 0.0;
+  real y1     = 0.0;  // main path after its first pole, A
+  real y2     = 0.0;  // main path after its zero and second pole, A
   real i_fall = 0.0;  // detector currents, A
   real i_rise = 0.0;
   real slope  = 0.0;  // dVOUT/dt, V/s
   real vin_last;
+  real ipass;         // pass current, A
   real iin;           // VIN current, A, for the chip's power budget
-  real ipass;
 
   initial begin
     vout     = 0.0;
@@ -249,10 +253,13 @@ module thuvel_model #(
     clip = x < low ? low : (x > high ? high : x);
   endfunction
 
+  function automatic real settle(input real rate, input real dt);
+    settle = 1.0 - $exp(-dt * rate);
+  endfunction
+
   // INTEGRATION
   always #(STEP) begin : step
-    real dt, k_line, target, error, i_main, i_gate, i_out, c_sum_out, c_sum_gate, det;
-    real dvin, dvout, dvg, a2, a3, x2_last;
+    real dt, target, error, i_main, i_gate, i_out, c_total, det, dvin, dvout, dvg, y1_last;
     dt = STEP * 1e-9;
 
     // bias
@@ -261,56 +268,55 @@ module thuvel_model #(
 
     // soft-start
     if (a_ssbyp)       refi = vref;
-    else if (a_ssfree) refi = refi + (vref - refi) * (1.0 - $exp(-dt / tau_ss));
+    else if (a_ssfree) refi = refi + (vref - refi) * settle(1.0 / tau_ss, dt);
     else               refi = 0.0;
 
-    // error at FB, the line term standing for the loop's finite rejection
-    k_line = $pow(10.0, -psr_1k_db / 20.0);
-    target = refi + (a_passon ? residual : 0.0);
-    error  = target - beta * (vout - k_line * (vin - vin_nom));
+    // error at VOUT; the line term stands for the loop's finite rejection at low frequency
+    target = (refi - (a_passon ? residual : 0.0)) / beta
+           + $pow(10.0, -psr_1k_db / 20.0) * (vin - vin_nom);
+    error  = target - vout;
 
-    // main path: gm_loop (1 + s/wz) / ((1 + s/w2) (1 + s/w3)), clipped at the gate's slew limits
-    a2 = 1.0 - $exp(-dt * 2.0 * 3.14159265 * f_p2);
-    a3 = 1.0 - $exp(-dt * 2.0 * 3.14159265 * f_p3);
-    x2_last = x2;
-    x2 = x2 + (gm_loop * error - x2) * a2;
-    x3 = x3 + (x2 + (x2 - x2_last) / (2.0 * 3.14159265 * f_z * dt) - x3) * a3;
+    // main path, held at the gate's slew limits
+    y1_last = y1;
+    y1 = clip(y1 + (g_loop * error - y1) * settle(6.2831853 * f_p1, dt), -i_source, i_sink);
+    y2 = y2 + (y1 + (y1 - y1_last) / (6.2831853 * f_z * dt) - y2) * settle(6.2831853 * f_p2, dt);
+    y2 = clip(y2, -i_source, i_sink);
     if (!a_passon || !bias_ok) begin
-      x2 = 0.0;
-      x3 = 0.0;
+      y1 = 0.0;
+      y2 = 0.0;
     end
-    i_main = clip(x3, -i_source, i_sink);  // positive sinks from VG, which raises VSG
+    i_main = y2;  // positive sinks from VG, which raises VSG
 
     // class-B detectors on the output's slope, with their dead zones
-    det = slope < -det_fall_th ? det_fall_g * (-slope - det_fall_th) : 0.0;
-    i_fall = i_fall + (clip(det, 0.0, i_det_max) - i_fall) * (1.0 - $exp(-dt / tau_det));
-    det = slope > det_rise_th ? det_rise_g * (slope - det_rise_th) : 0.0;
-    i_rise = i_rise + (clip(det, 0.0, i_det_max) - i_rise) * (1.0 - $exp(-dt / tau_det));
+    det = slope < -fall_th ? fall_gain * (-slope - fall_th) : 0.0;
+    i_fall = i_fall + (clip(det, 0.0, fall_max) - i_fall) * settle(1.0 / fall_tau, dt);
+    det = slope > rise_th ? rise_gain * (slope - rise_th) : 0.0;
+    i_rise = i_rise + (clip(det, 0.0, rise_max) - i_rise) * settle(1.0 / rise_tau, dt);
     if (!a_passon) begin
       i_fall = 0.0;
       i_rise = 0.0;
     end
 
     // node equations
-    //   VOUT: (Co + Cm) dVo - Cm dVg = i_out dt
-    //   VG:   (Cg + Cm) dVg - Cm dVo - Cg dVin = -i_gate dt
-    ipass = a_passon ? pass_current(vsg, vin - vout) : 0.0;
-    i_out = ipass - iload * tanh_of((vout > 0.0 ? vout : 0.0) / 0.05) - vout / r_div;
-    i_gate = i_main + i_fall - i_rise - g_gate * vsg;
+    //   VOUT: Cvout dVo - Cm dVg = i_out dt
+    //   VG:   Cvg dVg - Cm dVo - (Cvg - Cm) dVin = -i_gate dt
+    ipass  = a_passon ? pass_current(vsg, vin - vout) : 0.0;
+    // the load fades below 50 mV, so that a current load cannot pull VOUT below ground
+    i_out  = ipass - iload * tanh_of((vout > 0.0 ? vout : 0.0) / 0.05) - vout / r_div;
+    i_gate = i_main + i_fall - i_rise - g_vg * vsg;
     dvin = vin - vin_last;
     vin_last = vin;
-    c_sum_out  = c_out + c_ext + c_miller;
-    c_sum_gate = c_gate + c_miller;
-    dvout = (i_out * dt * c_sum_gate + c_miller * (c_gate * dvin - i_gate * dt))
-          / (c_sum_out * c_sum_gate - c_miller * c_miller);
-    dvg = (c_miller * dvout + c_gate * dvin - i_gate * dt) / c_sum_gate;
+    c_total = c_vout + c_ext;
+    dvout = (i_out * dt * c_vg + c_miller * ((c_vg - c_miller) * dvin - i_gate * dt))
+          / (c_total * c_vg - c_miller * c_miller);
+    dvg = (c_miller * dvout + (c_vg - c_miller) * dvin - i_gate * dt) / c_vg;
 
     vout  = vout + dvout;
     vsg   = a_passon ? clip(vsg + dvin - dvg, 0.0, vin) : 0.0;
     slope = dvout / dt;
 
     // supply current
-    if (!a_biason)    iin = i_off;
+    if (!a_biason)     iin = i_off;
     else if (a_passon) iin = iq_run + ipass;
     else               iin = iq_cal;
   end

@@ -1,0 +1,19 @@
+psr: ldo_core at 1 mA, ripple on VIN at 1 kHz
+.include $ROOT/spice/ldo_core.sp
+.include $ROOT/benches/core_pins.inc
+.param b0=0 b1=0 b2=0 b3=0 b4=1 hb=0 cb=0
+VIN vin 0 dc {vdd} ac 1
+VREFS vrefs 0 0.5
+RREF vrefs vref 10k
+XC vin 0 vout fb fb vref vref v1 vd t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb cal calb v1rst v1rstb v1holdb passoff passon enb ibc ldo_core
+BLOAD vout 0 I=1m*tanh(max(v(vout),0)/0.05)
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+op
+ac lin 1 1k 1k
+let psr = -db(v(vout)/v(vin))
+let psr1 = psr[0]
+echo "psr_1k_db = $&psr1"
+.endc
+.end
