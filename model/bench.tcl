@@ -9,11 +9,11 @@ proc deck {name} {
     return [slurp [file join $root model blocks $name.sp]]
 }
 
-# lines of numbers that a deck wrote or echoed, as lists
-proc rows {text tag} {
+# lines of numbers that a deck echoed under a tag, as lists of the given length
+proc rows {text tag count} {
     set found {}
     foreach line [split $text \n] {
-        if {[lindex $line 0] eq $tag && [llength $line] > 1} {
+        if {[lindex $line 0] eq $tag && [llength $line] == $count + 1} {
             set values [lrange $line 1 end]
             foreach value $values {
                 if {![string is double -strict $value]} { error "unparsed line: $line" }
@@ -32,24 +32,6 @@ proc table {path} {
     }
     if {![llength $found]} { error "$path holds no data" }
     return $found
-}
-
-# PASS DEVICE
-# I = Is ln^2(1 + exp((VSG - Vt) / 2nUT)), fitted on log current
-proc ekv {is vt nut vsg} {
-    set x [expr {($vsg - $vt) / (2.0 * $nut)}]
-    set l [expr {$x > 30 ? $x : log(1.0 + exp($x))}]
-    expr {$is * $l * $l}
-}
-
-proc pass_cost {points x} {
-    lassign $x log_is vt nut
-    if {$nut <= 0.005} { return 1e9 }
-    set sum 0.0
-    foreach {vsg current} $points {
-        set sum [expr {$sum + (log([ekv [expr {exp($log_is)}] $vt $nut $vsg]) - log($current)) ** 2}]
-    }
-    return $sum
 }
 
 # MAIN PATH
@@ -72,24 +54,43 @@ proc path_cost {g0 points x} {
 }
 
 # DETECTORS
-# The gate node alone, as the model integrates it, with VOUT ramped from its operating point and
-# the main path following it. Returns VG less its operating point at the sample times.
-proc gate_response {p rate gain threshold tau limit times} {
+# VOUT of the gate deck, from its operating point: a parabola of 5 ns pieces from 200 ns, held
+# after 80 ns, or a step in 150 ns, held
+proc drive {shape t} {
+    lassign $shape kind value
+    if {$kind eq "hold"} {
+        return [expr {$value * min(max($t - 200e-9, 0.0), 150e-9) / 150e-9}]
+    }
+    set acc $value
+    set x [expr {min(max($t - 200e-9, 0.0), 80e-9)}]
+    set k [expr {int($x / 5e-9)}]
+    if {$k >= 16} { return [expr {-0.5 * $acc * 6400e-18}] }
+    set a [expr {-0.5 * $acc * ($k * 5e-9) ** 2}]
+    set b [expr {-0.5 * $acc * (($k + 1) * 5e-9) ** 2}]
+    expr {$a + ($b - $a) * ($x - $k * 5e-9) / 5e-9}
+}
+
+# The gate node alone, as the model integrates it (two lags on the slope, a dead zone, a
+# limit), with VOUT driven and the main path following it. Returns VG less its operating
+# point at the sample times.
+proc gate_response {p shape times} {
     global pi
-    set dt 0.1e-9
-    set y1 0.0; set y2 0.0; set current 0.0; set dvg 0.0; set slope 0.0
-    set vo 0.0
+    set dt 0.2e-9
+    set steps [expr {int(([lindex $times end] - 200e-9) / $dt) + 1}]
+    set y1 0.0; set y2 0.0; set dvg 0.0; set slope 0.0; set vo 0.0
     set a1 [expr {1.0 - exp(-2 * $pi * [dict get $p f_p1] * $dt)}]
     set a2 [expr {1.0 - exp(-2 * $pi * [dict get $p f_p2] * $dt)}]
     set kz [expr {1.0 / (2 * $pi * [dict get $p f_z] * $dt)}]
-    set ad [expr {1.0 - exp(-$dt / $tau)}]
+    set fd [expr {1.0 - exp(-$dt / [dict get $p fall_tau])}]
+    set rd [expr {1.0 - exp(-$dt / [dict get $p rise_tau])}]
+    foreach key {fall_gain fall_th fall_max rise_gain rise_th rise_max} { set $key [dict get $p $key] }
+    set fall1 0.0; set fall2 0.0; set rise1 0.0; set rise2 0.0
     set sink [dict get $p i_sink]; set source [expr {-[dict get $p i_source]}]
     set g [dict get $p g_loop]; set cvg [dict get $p c_vg]; set cm [dict get $p c_miller]
-    set gvg [dict get $p g_vg]
+    set gvg [dict get $p g_vg]; set ceiling [dict get $p vsg_op]
     set out {}
     set next 0
-    set sign [expr {$rate < 0 ? -1.0 : 1.0}]
-    for {set k 0} {$k <= 800} {incr k} {
+    for {set k 0} {$k <= $steps} {incr k} {
         set t [expr {200e-9 + $k * $dt}]
         while {$next < [llength $times] && [lindex $times $next] <= $t + 1e-13} {
             lappend out $dvg
@@ -98,28 +99,36 @@ proc gate_response {p rate gain threshold tau limit times} {
         set last $y1
         set y1 [expr {min(max($y1 + ($g * (-$vo) - $y1) * $a1, $source), $sink)}]
         set y2 [expr {min(max($y2 + ($y1 + ($y1 - $last) * $kz - $y2) * $a2, $source), $sink)}]
-        set drive [expr {$sign * $slope - $threshold}]
-        set target [expr {$drive > 0 ? min($gain * $drive, $limit) : 0.0}]
-        set current [expr {$current + ($target - $current) * $ad}]
-        # the fall detector sinks, the rise detector sources
-        set igate [expr {$y2 + ($rate < 0 ? $current : -$current) + $gvg * $dvg}]
-        set step [expr {$t < 260e-9 - 1e-13 ? $rate * $dt : 0.0}]
-        set change [expr {($cm * $step - $igate * $dt) / $cvg}]
-        set vo [expr {$vo + $step}]
-        set dvg [expr {$dvg + $change}]
+        set fall1 [expr {$fall1 + (-$slope - $fall1) * $fd}]
+        set fall2 [expr {$fall2 + ($fall1 - $fall2) * $fd}]
+        set rise1 [expr {$rise1 + ($slope - $rise1) * $rd}]
+        set rise2 [expr {$rise2 + ($rise1 - $rise2) * $rd}]
+        set sinking [expr {min(max($fall_gain * ($fall2 - $fall_th), 0.0), $fall_max)}]
+        set sourcing [expr {min(max($rise_gain * ($rise2 - $rise_th), 0.0), $rise_max)}]
+        set igate [expr {$y2 + $sinking - $sourcing + $gvg * $dvg}]
+        set new [drive $shape [expr {$t + $dt}]]
+        set step [expr {$new - $vo}]
+        # VG stops at VIN
+        set dvg [expr {min($dvg + ($cm * $step - $igate * $dt) / $cvg, $ceiling)}]
+        set vo $new
         set slope [expr {$step / $dt}]
     }
     return $out
 }
 
-proc detector_cost {p measured x} {
-    lassign $x log_gain threshold log_tau log_limit
-    if {$threshold < 0} { return 1e9 }
+# squared error of VG over the runs, with the named parameters set from x (log10 unless "th")
+proc gate_cost {p names measured x} {
+    foreach name $names value $x {
+        if {[string match *_th $name]} {
+            if {$value < 0} { return 1e9 }
+            dict set p $name [expr {$value * 1e6}]
+        } else {
+            dict set p $name [expr {10 ** $value}]
+        }
+    }
     set sum 0.0
-    foreach {rate times values} $measured {
-        set model [gate_response $p $rate [expr {10 ** $log_gain}] [expr {$threshold * 1e6}] \
-            [expr {10 ** $log_tau}] [expr {10 ** $log_limit}] $times]
-        foreach m $model v $values { set sum [expr {$sum + ($m - $v) ** 2}] }
+    foreach {shape times values} $measured {
+        foreach m [gate_response $p $shape $times] v $values { set sum [expr {$sum + ($m - $v) ** 2}] }
     }
     return $sum
 }
@@ -128,18 +137,22 @@ if {[catch {
     set p [dict create]
 
     # PASS
-    set pass [simulate pass [deck pass] {vg_100u vg_1m vg_10m vg_50m ron}]
-    set points {}
-    foreach key {vg_100u vg_1m vg_10m vg_50m} current {100e-6 1e-3 10e-3 50e-3} {
-        lappend points [expr {$vdd - [dict get $pass $key]}] $current
+    set currents {100u 200u 500u 1m 2m 5m 10m 15m 20m 25m 30m 35m 40m 45m 50m 60m 70m}
+    set pass [simulate pass [deck pass] [concat [lmap c $currents {string cat vg_ $c}] \
+        {vl_100u vl_1m vl_10m vl_50m ron}]]
+    set k 0
+    foreach c $currents {
+        dict set p [format pass_vsg_%02d $k] [expr {$vdd - [dict get $pass vg_$c]}]
+        incr k
     }
-    lassign [nelder_mead [list pass_cost $points] [list [expr {log(0.3)}] 0.5 0.04] {0.5 0.05 0.01} 400] best residue
-    lassign $best log_is vt nut
-    dict set p pass_is [expr {exp($log_is)}]
-    dict set p pass_vt $vt
-    dict set p pass_nut $nut
     dict set p pass_ron [dict get $pass ron]
-    set pass_fit_error [expr {sqrt($residue / 4) * 100}]
+    # the same currents with VOUT at 1.0 V need less VSG
+    set shift 0.0
+    foreach key {100u 1m 10m 50m} {
+        set shift [expr {$shift + ([dict get $pass vl_$key] - [dict get $pass vg_$key]) / 0.2 / 4}]
+    }
+    dict set p pass_dibl $shift
+    dict set p pass_vsd [expr {$vdd - 1.2}]
 
     # LOOP
     set loop [simulate loop_ac [deck loop_ac] {vg_op vout_op beta c_vg g_vg c_vout c_miller}]
@@ -167,36 +180,50 @@ if {[catch {
     set path_fit_error [expr {sqrt($residue / ([llength $points] / 2))}]
 
     # GATE
+    # The detectors are fitted with the slew limits out of the way.
     set text [run_deck gate_tran [deck gate_tran]]
-    foreach key {sink_slope source_slope} {
-        if {![regexp -line "^$key = (\\S+)\$" $text -> value]} { error "gate_tran gave no $key" }
-        set $key $value
-    }
-    dict set p i_sink [expr {abs($sink_slope) * [dict get $p c_vg]}]
-    dict set p i_source [expr {abs($source_slope) * [dict get $p c_vg]}]
-    set fall {}
-    set rise {}
-    foreach rate {-3e6 -8e6 3e6 8e6} {
-        set times {}
-        set values {}
-        foreach row [rows $text ramp] {
-            lassign $row r t vg
-            if {$r == $rate} {
-                lappend times $t
-                lappend values [expr {$vg - [dict get $loop vg_op]}]
-            }
+    dict set p vsg_op [expr {$vdd - [dict get $loop vg_op]}]
+    dict set p i_sink 1e-3
+    dict set p i_source 1e-3
+    foreach side {fall rise} { foreach key {gain th tau max} { dict set p ${side}_$key 0.0 } }
+    dict set p fall_tau 1e-8
+    dict set p rise_tau 1e-8
+    set runs {fall {} rise {} sink {} source {}}
+    foreach tag {ramp hold} {
+        foreach row [rows $text $tag 3] {
+            lassign $row value t vg
+            set run [expr {$tag eq "ramp" ? ($value > 0 ? "fall" : "rise") : ($value < 0 ? "sink" : "source")}]
+            set shape [list [expr {$tag eq "ramp" ? "parabola" : "hold"}] $value]
+            dict lappend runs $run [list $shape $t [expr {$vg - [dict get $loop vg_op]}]]
         }
-        if {$rate < 0} { lappend fall $rate $times $values } else { lappend rise $rate $times $values }
     }
-    foreach side {fall rise} {
-        lassign [nelder_mead [list detector_cost $p [set $side]] {-10.5 1.0 -8.3 -3.7} {0.3 0.5 0.3 0.3} 200] best residue
-        lassign $best log_gain threshold log_tau log_limit
-        dict set p ${side}_gain [expr {10 ** $log_gain}]
-        dict set p ${side}_th [expr {$threshold * 1e6}]
-        dict set p ${side}_tau [expr {10 ** $log_tau}]
-        dict set p ${side}_max [expr {10 ** $log_limit}]
-        set ${side}_fit_mv [expr {sqrt($residue / 22) * 1e3}]
+    foreach run {fall rise sink source} {
+        set measured {}
+        foreach shape [lsort -unique [lmap row [dict get $runs $run] {lindex $row 0}]] {
+            set rows [lsearch -all -inline -index 0 [dict get $runs $run] $shape]
+            lappend measured $shape [lmap row $rows {lindex $row 1}] [lmap row $rows {lindex $row 2}]
+        }
+        if {[llength $measured] == 0} { error "gate_tran gave no $run runs" }
+        dict set runs $run $measured
     }
+    foreach side {fall rise} start {{-9.2 0.2 -7.2 -3.9} {-9.2 1.5 -7.9 -4.1}} {
+        set names [lmap key {gain th tau max} {string cat ${side}_ $key}]
+        lassign [nelder_mead [list gate_cost $p $names [dict get $runs $side]] $start {0.3 0.3 0.3 0.2} 250] best residue
+        foreach name $names value $best {
+            dict set p $name [expr {[string match *_th $name] ? $value * 1e6 : 10 ** $value}]
+        }
+        set ${side}_fit_mv [expr {sqrt($residue / 36) * 1e3}]
+    }
+    # the slew limits from VG's slope late in the held step, where the detectors are idle
+    foreach limit {sink source} {
+        lassign [dict get $runs $limit] shape times values
+        set early [lsearch -exact $times 900e-9]
+        set late [lsearch -exact $times 1.7e-6]
+        if {$early < 0 || $late < 0} { error "gate_tran gave no held $limit samples" }
+        set slope [expr {([lindex $values $late] - [lindex $values $early]) / 8e-7}]
+        dict set p i_$limit [expr {abs($slope) * [dict get $p c_vg]}]
+    }
+    dict unset p vsg_op
 
     # DAC
     set dac [simulate dac [deck dac] {zero_v code16_v code31_v code0_v}]
@@ -228,7 +255,7 @@ if {[catch {
 
     # MODEL ON THE LOAD STEP
     set build [file join $work loadstep_tb]
-    exec iverilog -g2012 -o $build -Ploadstep_tb.PARAMS="[file join $work thuvel_model.params]" \
+    exec -ignorestderr iverilog -g2012 -o $build -Ploadstep_tb.PARAM_FILE="[file join $work thuvel_model.params]" \
         -Ploadstep_tb.WAVE="[file join $work loadstep_model.txt]" -Ploadstep_tb.VDD=$vdd \
         $root/model/loadstep_tb.sv $root/model/thuvel_model.sv $root/rtl/thuvel_ctrl.sv
     set log [file join $work loadstep_model.log]
@@ -243,11 +270,11 @@ if {[catch {
     set undershoot [dict get $transistors undershoot_mv]
 } message]} {
     puts stderr "model: $message"
+    puts stderr $::errorInfo
     exit 1
 }
 
 dict for {key value} $p { puts [format "param_%s = %.6g" $key $value] }
-puts [format "pass_fit_error_pct = %.2f" $pass_fit_error]
 puts [format "path_fit_error = %.3f" $path_fit_error]
 puts [format "fall_fit_mv = %.2f" $fall_fit_mv]
 puts [format "rise_fit_mv = %.2f" $rise_fit_mv]

@@ -1,17 +1,17 @@
 // Load step of the loadstep bench, applied to the model once it is in RUN.
 `timescale 1ns / 1ps
 
-module loadstep_tb;
-
-  parameter string PARAMS = "";
-  parameter string WAVE   = "loadstep_model.txt";
-  parameter real   VDD    = 2.5;
+module loadstep_tb #(
+  parameter PARAM_FILE = "",
+  parameter WAVE   = "loadstep_model.txt",
+  parameter real   VDD    = 2.5
+);
 
   real vin = 0.0, vddd = 0.0, vref = 0.5, iload = 100e-6, vout;
   logic clk = 1'b0, en = 1'b0, ready;
   logic [4:0] trim;
 
-  thuvel_model #(.PARAMS(PARAMS), .STEP(0.1)) dut (.*);
+  thuvel_model #(.PARAMS(PARAM_FILE), .STEP(0.1)) dut (.*);
 
   always #500 clk = ~clk;
 
@@ -27,6 +27,12 @@ module loadstep_tb;
   localparam real START = 170e3;  // ns
   real t, v0_sum = 0.0, vmin = 10.0;
   integer v0_count = 0, wave, n = 0;
+
+  // a coarse step through the enable sequence, a fine one from 5 us before the step
+  initial begin
+    dut.step_ns = 2.0;
+    #(START - 5000.0) dut.step_ns = 0.1;
+  end
 
   initial begin
     wave = $fopen(WAVE, "w");

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module thuvel_model #(
-  parameter string PARAMS = "",  // parameter file of name value lines, from the model bench
+  parameter        PARAMS = "",  // parameter file of name value lines, from the model bench
   parameter real   STEP   = 0.25 // integration step, ns
 ) (
   input  real        vin,
@@ -44,11 +44,15 @@ module thuvel_model #(
   real c_vout      = 226e-12;  // VOUT to ground with VG held, F
   real c_ext       = 0.0;      // external load capacitance, F
 
-  // pass device: EKV saturation current and a triode limit
-  real pass_is     = 0.30;     // specific current, A
-  real pass_vt     = 0.55;     // threshold, V
-  real pass_nut    = 0.045;    // n UT, V
+  // pass device: VSG at fixed currents in saturation, a DIBL term and a triode limit
+  localparam int PASS_POINTS = 17;
+  real pass_log_current [PASS_POINTS];  // ln of the table's currents
+  real pass_vsg [PASS_POINTS];          // VSG at each, V
+  real pass_table [PASS_POINTS] = '{100e-6, 200e-6, 500e-6, 1e-3, 2e-3, 5e-3, 10e-3, 15e-3, 20e-3,
+                                    25e-3, 30e-3, 35e-3, 40e-3, 45e-3, 50e-3, 60e-3, 70e-3};
   real pass_ron    = 1.9;      // resistance with VG at ground, wires included, ohm
+  real pass_dibl   = 0.005;    // VSG worth one volt of VSD, drain-induced barrier lowering
+  real pass_vsd    = 1.3;      // VSD at which the saturation current was taken, V
 
   // gate node
   real c_vg        = 26.9e-12; // VG to ground with VOUT held, F
@@ -64,14 +68,14 @@ module thuvel_model #(
   real i_source    = 10e-6;    // gate slew limit, rising, A
 
   // class-B detectors: current into VG against the output's slope
-  real fall_gain   = 40e-12;   // sink per V/s of falling VOUT, A s/V
-  real fall_th     = 1.5e6;    // dead zone, V/s
-  real fall_tau    = 5e-9;     // response, s
-  real fall_max    = 300e-6;   // limit, A
-  real rise_gain   = 40e-12;   // source per V/s of rising VOUT, A s/V
-  real rise_th     = 1.5e6;    // dead zone, V/s
-  real rise_tau    = 5e-9;     // response, s
-  real rise_max    = 300e-6;   // limit, A
+  real fall_gain   = 690e-12;  // sink per V/s of falling VOUT, A s/V
+  real fall_th     = 0.19e6;   // dead zone, V/s
+  real fall_tau    = 64e-9;    // each of two lags, s
+  real fall_max    = 132e-6;   // limit, A
+  real rise_gain   = 690e-12;  // source per V/s of rising VOUT, A s/V
+  real rise_th     = 1.6e6;    // dead zone, V/s
+  real rise_tau    = 12e-9;    // each of two lags, s
+  real rise_max    = 74e-6;    // limit, A
 
   // line rejection at 1 kHz
   real psr_1k_db   = 84.0;     // dB
@@ -81,15 +85,30 @@ module thuvel_model #(
   real offset      = 0.0;
 
   // PARAMETER FILE
+  logic [8*24-1:0] name;  // packed, since Icarus cannot take a case on a string read by $sscanf
+  logic [8*120-1:0] line;
+  real    value;
+  integer file, count;
+
+  // first character of a packed, right-aligned string
+  function automatic logic [7:0] leading(input logic [8*24-1:0] text);
+    leading = 8'h00;
+    for (int i = 23; i >= 0; i--)
+      if (leading == 8'h00) leading = text[8*i +: 8];
+  endfunction
+
   initial begin
-    integer file, count;
-    string  name;
-    real    value;
+    for (int k = 0; k < PASS_POINTS; k++) begin
+      pass_log_current[k] = $ln(pass_table[k]);
+      pass_vsg[k] = 1.084 + 0.0645 * pass_log_current[k];
+    end
     if (PARAMS != "") begin
       file = $fopen(PARAMS, "r");
       if (file == 0) $fatal(1, "thuvel_model: cannot open %s", PARAMS);
-      while (!$feof(file)) begin
-        count = $fscanf(file, "%s %f\n", name, value);
+      // lines of "name value", and comments after #
+      while ($fgets(line, file)) begin
+        count = $sscanf(line, "%s %f", name, value);
+        if (count >= 1 && leading(name) == "#") continue;
         if (count != 2) $fatal(1, "thuvel_model: unreadable line in %s", PARAMS);
         case (name)
           "vin_on":      vin_on      = value;
@@ -108,10 +127,9 @@ module thuvel_model #(
           "r_div":       r_div       = value;
           "c_vout":      c_vout      = value;
           "c_ext":       c_ext       = value;
-          "pass_is":     pass_is     = value;
-          "pass_vt":     pass_vt     = value;
-          "pass_nut":    pass_nut    = value;
           "pass_ron":    pass_ron    = value;
+          "pass_dibl":   pass_dibl   = value;
+          "pass_vsd":    pass_vsd    = value;
           "c_vg":        c_vg        = value;
           "c_miller":    c_miller    = value;
           "g_vg":        g_vg        = value;
@@ -132,6 +150,23 @@ module thuvel_model #(
           "psr_1k_db":   psr_1k_db   = value;
           "vin_nom":     vin_nom     = value;
           "offset":      offset      = value;
+          "pass_vsg_00": pass_vsg[0] = value;
+          "pass_vsg_01": pass_vsg[1] = value;
+          "pass_vsg_02": pass_vsg[2] = value;
+          "pass_vsg_03": pass_vsg[3] = value;
+          "pass_vsg_04": pass_vsg[4] = value;
+          "pass_vsg_05": pass_vsg[5] = value;
+          "pass_vsg_06": pass_vsg[6] = value;
+          "pass_vsg_07": pass_vsg[7] = value;
+          "pass_vsg_08": pass_vsg[8] = value;
+          "pass_vsg_09": pass_vsg[9] = value;
+          "pass_vsg_10": pass_vsg[10] = value;
+          "pass_vsg_11": pass_vsg[11] = value;
+          "pass_vsg_12": pass_vsg[12] = value;
+          "pass_vsg_13": pass_vsg[13] = value;
+          "pass_vsg_14": pass_vsg[14] = value;
+          "pass_vsg_15": pass_vsg[15] = value;
+          "pass_vsg_16": pass_vsg[16] = value;
           default: $fatal(1, "thuvel_model: unknown parameter %s in %s", name, PARAMS);
         endcase
       end
@@ -204,7 +239,7 @@ module thuvel_model #(
 
   real residual;  // VREF - V(FB) that the offset leaves in regulation, V
 
-  always_comb residual = offset - dac_shift(code, a_half);
+  always @* residual = offset - dac_shift(code, a_half);
 
   // COMPARATOR
   // V1 ends above VD when the residual is positive; the decision is latched at STROBE.
@@ -217,6 +252,8 @@ module thuvel_model #(
   real vsg    = 0.0;  // pass source to gate, V
   real y1     = 0.0;  // main path after its first pole, A
   real y2     = 0.0;  // main path after its zero and second pole, A
+  real fall_lag1 = 0.0, fall_lag2 = 0.0;  // detector inputs, V/s
+  real rise_lag1 = 0.0, rise_lag2 = 0.0;
   real i_fall = 0.0;  // detector currents, A
   real i_rise = 0.0;
   real slope  = 0.0;  // dVOUT/dt, V/s
@@ -230,17 +267,32 @@ module thuvel_model #(
   end
 
   // pass device in saturation, and its triode limit near dropout
-  function automatic real pass_current(input real source_gate, input real source_drain);
-    real saturated, knee;
-    saturated = pass_is * ln_square((source_gate - pass_vt) / (2.0 * pass_nut));
-    knee = saturated * pass_ron + 1e-6;
-    pass_current = source_drain > 0.0 ? saturated * tanh_of(source_drain / knee) : 0.0;
+  // ln(I) is a cubic Hermite curve through the table against VSG, straight beyond its ends.
+  function automatic real saturation_current(input real source_gate);
+    int k;
+    real h, t, y0, y1, m0, m1, log_current;
+    k = 0;
+    while (k < PASS_POINTS - 2 && source_gate > pass_vsg[k + 1]) k = k + 1;
+    h  = pass_vsg[k + 1] - pass_vsg[k];
+    y0 = pass_log_current[k];
+    y1 = pass_log_current[k + 1];
+    m0 = k == 0 ? (y1 - y0) / h
+       : (y1 - pass_log_current[k - 1]) / (pass_vsg[k + 1] - pass_vsg[k - 1]);
+    m1 = k == PASS_POINTS - 2 ? (y1 - y0) / h
+       : (pass_log_current[k + 2] - y0) / (pass_vsg[k + 2] - pass_vsg[k]);
+    t = (source_gate - pass_vsg[k]) / h;
+    if (t < 0.0)      log_current = y0 + m0 * h * t;
+    else if (t > 1.0) log_current = y1 + m1 * h * (t - 1.0);
+    else log_current = (2.0 * t ** 3 - 3.0 * t ** 2 + 1.0) * y0 + (t ** 3 - 2.0 * t ** 2 + t) * h * m0
+                     + (-2.0 * t ** 3 + 3.0 * t ** 2) * y1 + (t ** 3 - t ** 2) * h * m1;
+    saturation_current = $exp(log_current > 5.0 ? 5.0 : log_current);
   endfunction
 
-  function automatic real ln_square(input real x);
-    real l;
-    l = x > 30.0 ? x : $ln(1.0 + $exp(x));
-    ln_square = l * l;
+  function automatic real pass_current(input real source_gate, input real source_drain);
+    real saturated, knee;
+    saturated = saturation_current(source_gate + pass_dibl * (source_drain - pass_vsd));
+    knee = saturated * pass_ron + 1e-6;
+    pass_current = source_drain > 0.0 ? saturated * tanh_of(source_drain / knee) : 0.0;
   endfunction
 
   function automatic real tanh_of(input real x);
@@ -258,9 +310,11 @@ module thuvel_model #(
   endfunction
 
   // INTEGRATION
-  always #(STEP) begin : step
+  real step_ns = STEP;  // a testbench may change it between events
+
+  always #(step_ns) begin : step
     real dt, target, error, i_main, i_gate, i_out, c_total, det, dvin, dvout, dvg, y1_last;
-    dt = STEP * 1e-9;
+    dt = step_ns * 1e-9;
 
     // bias
     if (a_biason) bias_time = bias_time + dt;
@@ -287,13 +341,22 @@ module thuvel_model #(
     end
     i_main = y2;  // positive sinks from VG, which raises VSG
 
-    // class-B detectors on the output's slope, with their dead zones
-    det = slope < -fall_th ? fall_gain * (-slope - fall_th) : 0.0;
-    i_fall = i_fall + (clip(det, 0.0, fall_max) - i_fall) * settle(1.0 / fall_tau, dt);
-    det = slope > rise_th ? rise_gain * (slope - rise_th) : 0.0;
-    i_rise = i_rise + (clip(det, 0.0, rise_max) - i_rise) * settle(1.0 / rise_tau, dt);
+    // class-B detectors: the output's slope through two lags, a dead zone and a limit
+    fall_lag1 = fall_lag1 + (-slope - fall_lag1) * settle(1.0 / fall_tau, dt);
+    fall_lag2 = fall_lag2 + (fall_lag1 - fall_lag2) * settle(1.0 / fall_tau, dt);
+    rise_lag1 = rise_lag1 + (slope - rise_lag1) * settle(1.0 / rise_tau, dt);
+    rise_lag2 = rise_lag2 + (rise_lag1 - rise_lag2) * settle(1.0 / rise_tau, dt);
+    i_fall = clip(fall_gain * (fall_lag2 - fall_th), 0.0, fall_max);
+    i_rise = clip(rise_gain * (rise_lag2 - rise_th), 0.0, rise_max);
     if (!a_passon) begin
+      fall_lag1 = 0.0;
+      fall_lag2 = 0.0;
       i_fall = 0.0;
+    end
+    // The rise detector's source is gated by V1, which sits near ground until regulation.
+    if (!a_ssbyp || !a_passon) begin
+      rise_lag1 = 0.0;
+      rise_lag2 = 0.0;
       i_rise = 0.0;
     end
 

@@ -1,54 +1,43 @@
-gate: VG against VOUT ramps, and the gate's slew after an FB step with VOUT held, 100 uA
+gate: VG against a falling and a rising output, and held at the gate's slew limits, 100 uA
 .include $ROOT/benches/core_pins.inc
 .include $ROOT/model/blocks/core.inc
-.param b0=0 b1=0 b2=0 b3=0 b4=1 hb=0 cb=0 rate=0 span=1n fbstep=0 lfb=1e9 cfb=1
+.param b0=0 b1=0 b2=0 b3=0 b4=1 hb=0 cb=0 acc=0 vstep=0
 VIN vin 0 {vdd}
 VREFS vrefs 0 0.5
 RREF vrefs vref 10k
-* VOUT moves with VRAMP through a farad from its operating point, and FB with VSTEP where the
-* inductor holds it at DC only
+* VOUT moves with VRAMP (a parabola of 5 ns pieces) and VHOLD through a farad from its operating
+* point, and FB follows it on the divider
 COUTH vout ramp 1
-VRAMP ramp 0 pwl(0 0 200n 0 {200n+span} {rate*span} 1 {rate*span})
-LFB fbt fb {lfb}
-CFB fb step {cfb}
-VSTEP step 0 pwl(0 0 200n 0 201n {fbstep} 1 {fbstep})
+VHOLD hold 0 pwl(0 0 200n 0 350n {vstep} 1 {vstep})
+VRAMP ramp hold pwl(0 0 200e-9 0 205e-9 {-0.5*acc*25e-18} 210e-9 {-0.5*acc*100e-18} 215e-9 {-0.5*acc*225e-18} 220e-9 {-0.5*acc*400e-18} 225e-9 {-0.5*acc*625e-18} 230e-9 {-0.5*acc*900e-18} 235e-9 {-0.5*acc*1225e-18} 240e-9 {-0.5*acc*1600e-18} 245e-9 {-0.5*acc*2025e-18} 250e-9 {-0.5*acc*2500e-18} 255e-9 {-0.5*acc*3025e-18} 260e-9 {-0.5*acc*3600e-18} 265e-9 {-0.5*acc*4225e-18} 270e-9 {-0.5*acc*4900e-18} 275e-9 {-0.5*acc*5625e-18} 280e-9 {-0.5*acc*6400e-18} 1 {-0.5*acc*6400e-18})
+VFB fbt fb 0
 BLOAD vout 0 I=100u*tanh(max(v(vout),0)/0.05)
 .control
 set num_threads=1
 option method=gear reltol=1e-4
 save v(vg) v(vout)
 
-* detectors, at two rates each way, with FB on the divider
-alterparam lfb=1e-9
-alterparam cfb=1e-18
-foreach r -3e6 -8e6 3e6 8e6
-  alterparam rate=$r
-  alterparam span=60n
+* detectors under a parabolic output, the shape of a load ramp that the loop has not met yet
+foreach r 1e14 2.5e14 -0.5e14 -1e14
+  alterparam acc=$r
   reset
-  tran 0.1n 300n
-  foreach t 200e-9 205e-9 210e-9 215e-9 220e-9 225e-9 230e-9 240e-9 250e-9 260e-9 280e-9
+  tran 0.2n 285n
+  foreach t 200e-9 204e-9 208e-9 212e-9 216e-9 220e-9 224e-9 228e-9 232e-9 236e-9 240e-9 245e-9 250e-9 255e-9 260e-9 265e-9 270e-9 280e-9
     meas tran g find v(vg) at=$t
     echo "ramp $r $t $&g"
   end
 end
 
-* main path saturated by an FB step, VOUT held
-alterparam lfb=1e9
-alterparam cfb=1
-alterparam rate=0
-alterparam fbstep=-0.1
-reset
-tran 1n 1.2u
-meas tran s0 find v(vg) at=400n
-meas tran s1 find v(vg) at=1u
-let sink_slope = (s1-s0)/600n
-echo "sink_slope = $&sink_slope"
-alterparam fbstep=0.1
-reset
-tran 1n 1.2u
-meas tran r0 find v(vg) at=400n
-meas tran r1 find v(vg) at=1u
-let source_slope = (r1-r0)/600n
-echo "source_slope = $&source_slope"
+* main path at its limits: the output stepped by 150 mV in 150 ns and held
+alterparam acc=0
+foreach v -0.15 0.15
+  alterparam vstep=$v
+  reset
+  tran 2n 1.72u
+  foreach t 200e-9 350e-9 500e-9 700e-9 900e-9 1.1e-6 1.3e-6 1.5e-6 1.7e-6
+    meas tran g find v(vg) at=$t
+    echo "hold $v $t $&g"
+  end
+end
 .endc
 .end

@@ -13,7 +13,6 @@ option method=gear reltol=1e-4
 op
 ac lin 1 1k 1k
 let psr = -db(v(vout)/v(vin))
-let psr1 = psr[0]
-echo "psr_1k_db = $&psr1"
+echo "psr_1k_db = $&psr"
 .endc
 .end
