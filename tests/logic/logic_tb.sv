@@ -4,7 +4,7 @@
 module logic_tb;
 
   // At 2 ns the model's output in RUN settles to the same value as at the model's own 0.25 ns
-  // (within 0.02 mV) and enters the 1% band within 0.3 us of it, at a quarter of the cost.
+  // (within 0.02 mV) and enters the 1% band within 0.4 us of it, in an eighth of the steps.
   localparam real STEP = 2.0;  // ns
 
   // CLOCK EDGES
@@ -111,28 +111,31 @@ module logic_tb;
   endfunction
 
   // MONITORS
-  // No output may be unknown once both supplies are above their rising trips.
+  // No output may be unknown once both supplies are above their rising trips, and READY must be
+  // low while either is below its falling trip.
   wire supplies_up = vin > dut.vin_on && vddd > dut.vddd_on;
+  wire supply_lost = vin < dut.vin_off || vddd < dut.vddd_off;
 
-  task automatic check_known();
+  task automatic check_outputs();
     if (supplies_up && ($isunknown(ready) || $isunknown(trim)))
       miss($sformatf("output unknown at %0.3f us: ready %b trim %b", $realtime / 1e3, ready, trim));
+    if (supply_lost && ready !== 1'b0)
+      miss($sformatf("READY %b at %0.3f us with VIN %0.2f V and VDDD %0.2f V", ready,
+                     $realtime / 1e3, vin, vddd));
   endtask
 
-  always @(ready, trim) check_known();
-  always #100 check_known();
+  always @(ready, trim) check_outputs();
+  always #100 check_outputs();
 
-  // READY may only rise while EN is high and has been seen by the synchroniser
+  // READY must not rise once the synchroniser has had three edges to see EN low
   int   en_low_edges = 0;
   real  vout_at_ready = 0.0;
-  int   ready_edge = 0;
   int   ready_rises = 0;
 
   always @(posedge clk) en_low_edges = en ? 0 : en_low_edges + 1;
 
   always @(posedge ready) begin
     ready_rises++;
-    ready_edge    = edges;
     vout_at_ready = vout;
     if (en_low_edges >= 3) miss($sformatf("READY rose %0d edges after EN fell", en_low_edges));
   end
@@ -303,6 +306,7 @@ module logic_tb;
                      offset * 1e3, offset / dut.lsb, trim, expected));
     if (beyond_span(offset) && trim !== (offset > 0.0 ? 5'd31 : 5'd0))
       miss($sformatf("%s: offset %0.4f mV beyond the span kept code %0d", where, offset * 1e3, trim));
+    // a dead output would pass the READY check, so in the span VOUT must also regulate
     if (!beyond_span(offset) && $abs(final_vout - VOUT_NOMINAL) > 0.01 * VOUT_NOMINAL)
       miss($sformatf("%s: final VOUT %0.4f V with the offset in the span", where, final_vout));
   endtask

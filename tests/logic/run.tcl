@@ -17,8 +17,13 @@ proc stop {message} {
 }
 
 # COMPILE
-# The model is compiled as it stands in the tree, with the controller it instantiates.
+# Icarus 13 or later: the bench uses SystemVerilog that Debian's Icarus 12 rejects.
+if {[catch {exec iverilog -V 2>@1} version] ||
+    ![regexp {Icarus Verilog version (\d+)} $version -> major] || $major < 13} {
+    stop "Icarus Verilog 13 or later is needed: [lindex [split $version \n] 0]"
+}
 
+# The model is compiled as it stands in the tree, with the controller it instantiates.
 file mkdir $build
 if {[catch {exec iverilog -g2012 -Wall -Wno-timescale -o $image \
                 tests/logic/logic_tb.sv model/thuvel_model.sv rtl/thuvel_ctrl.sv 2>@1} output]} {

@@ -17,6 +17,11 @@ proc stop {message} {
 }
 
 # COMPILE
+# Icarus 13 or later: the bench uses SystemVerilog that Debian's Icarus 12 rejects.
+if {[catch {exec iverilog -V 2>@1} version] ||
+    ![regexp {Icarus Verilog version (\d+)} $version -> major] || $major < 13} {
+    stop "Icarus Verilog 13 or later is needed: [lindex [split $version \n] 0]"
+}
 
 file mkdir $build
 if {[catch {exec iverilog -g2012 -Wall -Wno-timescale -o $image \
