@@ -59,8 +59,9 @@ the run that covers it. Where that run still misses, the miss is listed in ``sig
      - serious
      - The half cell shifts opposite to a code step; the zero shift is code 16 with the half cell
        on, so the residual stays within 0.5 LSB.
-     - The search test in ``tests/search`` sweeps the offset over +-16 LSB in 0.05 LSB steps;
-       ``enable`` with 20 samples.
+     - The search test in ``tests/search`` sweeps the offset over +-16 LSB in 0.05 LSB steps; the
+       logic bench runs the model at eight code boundaries and 0.01 LSB either side of each (row
+       ``logic_bench``); ``enable`` with 20 samples.
    * - 6
      - EN before VIN lets calibration run at a VIN too low to decide; VIN before VDDD leaves every
        level shifter with both outputs high and shorts VREF; EN tied high starts the logic unknown.
@@ -69,7 +70,9 @@ the run that covers it. Where that run still misses, the miss is listed in ``sig
        and the controller is held in OFF.
      - Supply-order benches ``vin_late``, ``vddd_late`` and ``en_high`` on the whole circuit at
        fast_hot, with their rows (``*_vref``, ``*_vref_lowest``, ``*_vout_peak``, ``*_vout_final``
-       and ``*_ready``) in ``signoff/thuvel.toml``.
+       and ``*_ready``) in ``signoff/thuvel.toml``. The logic bench's VIN-loss and VDDD-late cases
+       (row ``logic_bench``), and the reset test with EN high from time zero (row
+       ``logic_reset``).
    * - 7
      - The class-AB pull-down fights the pass-off clamp during calibration and drags VG down; at
        the start of the ramp VG falls at 15 V/us.
@@ -97,7 +100,9 @@ the run that covers it. Where that run still misses, the miss is listed in ``sig
      - "Keep a bit when it moves V1 towards VD" cannot be observed, since V1 starts each trial at VD.
      - minor
      - Fixed conventions: DAC direction, comparator sense, keep rule and zero-shift code.
-     - The search test with offsets of both signs and codes 0, 15, 16 and 31.
+     - The search test with offsets of both signs and codes 0, 15, 16 and 31; the logic bench
+       around the model with the same codes and offsets beyond the span (rows ``logic_bench`` and
+       ``logic_cases``).
    * - 11
      - A 1 ohm wire load drops 50 mV at 50 mA against a 40 mV budget.
      - minor

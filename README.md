@@ -91,7 +91,8 @@ extracted".
 | load step (stretch) | at most 120 mV | 147.9 mV | 161.4 mV | extracted ea, `loadstep`, missed |
 | quiescent current, 100 uA load, 2.5 V | at most 90 uA | 59.3 uA | | extracted ea, `iq` |
 | model against transistors, undershoot | at most 15 % | | | not built |
-| logic bench, reset test, flow | 0 failures, 100 cases, 0 unknown, 0 violations, no negative slack | | | not built |
+| logic bench and reset test | 0 failures in at least 100 cases, 0 unknown outputs | 0 failures in 104 cases, 0 unknown output bits | | Icarus, `logic` and `reset`, partial run (see below) |
+| flow | 0 violations, no negative slack | | | not built |
 
 Rows of the project's own, from the same run:
 
@@ -123,12 +124,51 @@ categories hold no item. No script of our own repeats them, because the project 
 that signoff makes. TM2.bR and M1.f had nothing to measure on this block, which has no TopMetal2 and
 no Metal1 wider than 10 um.
 
+## Logic bench and reset test
+
+The logic bench in `tests/logic` runs the controller inside the real-number model in Icarus, at
+the model's typical parameters and a 2 ns step. At that step VOUT settles in RUN to within 0.02 mV
+of its value at the model's own 0.25 ns, and enters the 1% band within 0.4 us of it. Every case ends
+with a whole enable at 1 mA and a VIN of 1.8, 2.5 or 3.3 V, in which
+
+- the kept code must equal the code given by the search conventions for the offset set in the
+  model, with the model's own LSB, half cell and comparator offset (0 or 31 beyond the span),
+- BIAS, CAL, SS_RESET and RAMP must last 48, 21, 2 and 64 clocks, and READY must rise 138 clocks
+  after EN (140 after the supply monitor releases with EN already high),
+- READY must rise with VOUT within 1% of the value it settles to in RUN, and fall within three
+  clocks of EN,
+- READY must stay low while either supply is below its falling trip, and no output may be
+  unknown while both supplies are above their rising trips.
+
+| cases | kind |
+|---|---|
+| 4 | offsets at the centres of codes 0, 15, 16 and 31 |
+| 24 | offsets at the boundaries below codes 1, 8, 15, 16, 17, 23, 30 and 31, and 0.01 LSB either side |
+| 12 | offsets 0.5 to 15 LSB beyond either end of the span |
+| 40 | random offsets over the span and 2 LSB beyond it, fixed seed |
+| 13 | EN dropped in OFF, BIAS, CAL, SS_RESET, RAMP and RUN, then a whole enable |
+| 4 | clock stopped in CAL for 10 to 200 us, either level |
+| 4 | VIN taken below the monitor's falling trip in BIAS, CAL, RAMP and RUN, then restored |
+| 3 | VDDD last, after VIN and EN |
+
+The reset test in `tests/reset` runs the controller alone in 24 scenarios: EN high from time zero,
+EN and COMP unknown or toggling, the clock running, stopped or unknown before reset, and RSTB
+falling at, before and after clock edges, as glitches down to 10 ps and during each state. It counts
+the output bits (15 a scenario) that are unknown at any point from the first fall of RSTB to the end
+of the scenario.
+
+Both figures in the results table come from `signoff run --only spec,faults` on a configuration
+holding only the `logic` and `reset` benches and the search fault, at commit bb006c1. That run also
+caught the search fault with 104 of 104 cases failing. The logic bench took 138 s of one core
+(`tclsh tests/logic/run.tcl`), and the partial run took 4 min 35 s.
+
 ## Planted faults
 
 | fault | patch | caught by |
 |---|---|---|
 | reversed trim DAC, in the schematic and the layout alike | `tests/faults/reversed_dac.patch` | rows `trim_span_up` and `trim_span_down` |
 | Cc landed on V1 instead of VX in the drawn ea | `tests/faults/cc_on_v1.patch` | LVS of `signoff/ea.toml` |
+| the search inverts its keep rule for trim bit 2 | `tests/faults/search_wrong_bit.patch` | row `logic_bench` |
 
 ## Tools
 
@@ -137,7 +177,8 @@ The project needs these tools on the machine:
 - `signoff`, the sign-off command. It runs the benches at every corner and judges every row.
   Only `SIGNOFF PASS` on its last line is signed off. `SIGNOFF OPEN` means that every miss is on
   the pending list in `signoff/pending`, which `make test` prints last.
-- ngspice 45 with its d_cosim code model and the `vlnggen` script, Verilator and Icarus Verilog.
+- ngspice 45 with its d_cosim code model and the `vlnggen` script, Verilator and Icarus Verilog 13
+  (Debian's Icarus 12 cannot compile the logic bench and the reset test).
 - Magic and netgen with the kit's Magic technology, and `$PYTHON_EXE` with the klayout module.
 - tclsh, make and patch (CI installs these from Debian).
 - The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
@@ -151,9 +192,12 @@ The project needs these tools on the machine:
     make layout-png      # doc/ea_layout.png from the built layout
     make crossings       # block benches at the specification's crossings, outside CI
     make crossings-core  # the loop benches at the same crossings, outside CI
+    make logic           # the logic bench around the model, about 2.5 minutes
+    make reset           # the reset test of the controller
 
 Every project check (block benches, supply-order runs, the calibration step, the controller in
-d_cosim, the driver's line transient, gate loop and light-load step) is a `[[bench]]` with its own
+d_cosim, the driver's line transient, gate loop and light-load step, the logic bench and the reset
+test) is a `[[bench]]` with its own
 row in `signoff/thuvel.toml`, so signoff runs and judges it. `tclsh tests/run_all.tcl` runs only the
 search test of the RTL and ends with a plain 'N passed, N failed' line. The crossings are recorded
 in `doc/crossings.md`.
@@ -179,15 +223,15 @@ takes under a minute.
 | `rtl/` | `thuvel_ctrl.sv`, the sequencer and search, and its co-simulation wrapper |
 | `benches/` | one ngspice deck a bench; `supply/` holds the supply-order runs, `calibration/` the calibration command bench |
 | `signoff/` | the two configurations, the locked limits and the pending list |
-| `tests/` | the search test, the planted faults, the crossings configuration and the listed misses |
+| `tests/` | the search test, the logic bench, the reset test, the planted faults, the crossings configuration and the listed misses |
 | `doc/` | the design review, the design failures, the crossings and the layout picture |
-| `mk/` | make fragments for the controller library and the layout |
+| `mk/` | make fragments for the controller library, the layout and the logic benches |
 
 ## Status
 
 The whole regulator regulates at every corner on transistors with its sequencer, and the error
 amplifier is drawn and extracted in the loop. `signoff run` ends with SIGNOFF OPEN: every binding row that is built is met at the three locked corners,
 and the load step is met with 161 mV at worst. At the crossings outside the locked corners one row of the
-project's own still misses (`crossings` in `signoff/pending`, see `doc/crossings.md`). The real-number model, the logic bench
-with its reset test and flow, the datasheet and two of the four planted faults are not built yet
-and are listed in `signoff/pending`.
+project's own still misses (`crossings` in `signoff/pending`, see `doc/crossings.md`). The model's bench against the
+transistors, the flow, the datasheet and the buffer fault are not built yet and are listed in
+`signoff/pending`.
