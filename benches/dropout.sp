@@ -28,5 +28,6 @@ echo "dropout_mv = $&drop"
 echo "vreg_v = $&vreg"
 echo "vg_at_dropout_v = $&vg_at"
 echo "ready_at_dropout_v = $&ready_at"
+wrdata dropout.txt v(vin) v(vout)
 .endc
 .end

@@ -17,5 +17,6 @@ let psr = -db(v(vout)/v(vin))
 meas ac psr_1k_db find psr at=1e3
 meas ac psr_100k_db find psr at=1e5
 meas ac psr_min_db min psr from=100 to=10meg
+wrdata psr.txt psr
 .endc
 .end

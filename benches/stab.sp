@@ -43,6 +43,7 @@ echo "gm_db = $&gm"
 echo "ugf_mhz = $&ugf_mhz"
 echo "t1k_db = $&t1k_db"
 echo "peak_beyond_db = $&peak_db"
+wrdata loop.txt tdb tph
 
 * VG against VIN ripple with the loop closed
 alter IZ ac=0
