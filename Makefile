@@ -6,6 +6,7 @@ BENCHES := enable offset_raw trimdac stab startup dropout psr loadstep iq linetr
 
 include mk/ctrl.mk
 include mk/layout.mk
+include mk/plots.mk
 
 .PHONY: all test signoff project-tests pending crossings crossings-core enable $(addprefix bench-,$(BENCHES)) clean
 
