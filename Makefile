@@ -8,6 +8,7 @@ include mk/ctrl.mk
 include mk/layout.mk
 include mk/flow.mk
 include mk/logic.mk
+include mk/plots.mk
 
 .PHONY: all test signoff project-tests pending crossings crossings-core enable $(addprefix bench-,$(BENCHES)) clean
 
