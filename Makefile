@@ -9,6 +9,7 @@ include mk/layout.mk
 include mk/flow.mk
 include mk/logic.mk
 include mk/plots.mk
+include mk/model.mk
 
 .PHONY: all test signoff project-tests pending crossings crossings-core enable $(addprefix bench-,$(BENCHES)) clean
 

@@ -7,7 +7,7 @@ PLOT_STYLE  := doc/plots/style.gp
 PLOT_FILES  := $(addprefix doc/plots/,psr.png loop.png enable.png offset.png dropout.png loadstep.png)
 
 # the real-number model's load-step curve at tt: time in s, VOUT in V
-LOADSTEP_MODEL ?= $(PLOT_RUNS)/model/tt/loadstep_model.txt
+LOADSTEP_MODEL ?= $(PLOT_RUNS)/model/spec/model/tt/loadstep_model.txt
 
 .PHONY: plots
 
@@ -48,10 +48,10 @@ $(PLOT_RUNS)/loadstep.done: benches/loadstep.sp $(PLOT_NEEDS)
 $(PLOT_RUNS)/offset.txt: doc/plots/offsets.tcl $(PLOT_RUNS)/offset_raw.done $(PLOT_RUNS)/enable.done
 	tclsh $< $(PLOT_RUNS)/offset_raw/spec/offset_raw $(PLOT_RUNS)/enable/spec/enable 20 $@
 
-# The model's curve comes with the real-number model, which is not built yet.
-$(LOADSTEP_MODEL):
-	@echo "plots: $@ is not built, it comes with the real-number model (signoff/pending, model)" >&2
-	@exit 1
+# the model bench runs the model on the same load step
+$(LOADSTEP_MODEL): model/thuvel_model.sv model/bench.tcl model/loadstep_tb.sv $(PLOT_NEEDS)
+	mkdir -p $(PLOT_RUNS)
+	signoff sim $(CONFIG) model --corner tt --out $(PLOT_RUNS)/model
 
 # PICTURES
 # gnuplot skips a missing data file with a warning, so every input is checked first.
