@@ -221,7 +221,10 @@ if {[catch {
         set late [lsearch -exact $times 1.7e-6]
         if {$early < 0 || $late < 0} { error "gate_tran gave no held $limit samples" }
         set slope [expr {([lindex $values $late] - [lindex $values $early]) / 8e-7}]
-        dict set p i_$limit [expr {abs($slope) * [dict get $p c_vg]}]
+        # the driver's conductance to VIN takes its share of the limit, as in the model
+        set vsg [expr {[dict get $p vsg_op] - ([lindex $values $late] + [lindex $values $early]) / 2}]
+        set share [expr {[dict get $p g_vg] * $vsg}]
+        dict set p i_$limit [expr {abs($slope) * [dict get $p c_vg] + ($limit eq "sink" ? $share : -$share)}]
     }
     dict unset p vsg_op
 
