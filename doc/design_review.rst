@@ -8,7 +8,7 @@ cases 14 to 16. Cases 17 to 19 come from the work on the reference and the produ
 The changed driver and enable sequence were then given, with the requirements and the plan only,
 to one more reviewer, who worked the cases through by hand and in scratch simulations with the ea
 extracted (mismatch from the kit's mismatch libraries at fixed seeds). Its findings are cases 20 to
-23. Each case below was fixed in the plan or the design, or says why not, and the last column names
+23. Cases 24 and 25 come with the model and the logic bench. Each case below was fixed in the plan or the design, or says why not, and the last column names
 the run that covers it. Where that run still misses, the miss is listed in ``signoff/pending``.
 
 .. list-table::
@@ -217,3 +217,23 @@ the run that covers it. Where that run still misses, the miss is listed in ``sig
      - XNR1 was doubled with case 20, which should give XMCP more headroom. It was not measured
        again.
      - Not covered by a row; the load-step and line-transient rows hold the rise path's function.
+   * - 24
+     - An input offset beyond the trim span saturates the code at 0 or 31 while the enable
+       sequence still runs its clock counts, so READY rises with VOUT off 1.2 V by the part of
+       the offset that the DAC cannot take.
+     - minor
+     - None in the design; the code saturates by the search conventions and READY follows the
+       clock count. The logic bench judges READY against VOUT's own final value, not 1.2 V, and
+       checks the saturated code.
+     - Row ``logic_bench``: 12 cases 0.5 to 15 LSB beyond either end of the span. The offset
+       sweep through the model (``make offset-sweep``, 761 points from -19 to +19 LSB) gives
+       codes 0 and 31 beyond the span and no miss.
+   * - 25
+     - A slip in the driver (the fall mirror drawn at half its diode instead of twice) slows
+       the gate, and the model follows it, because its detector parameters are fitted from
+       block runs of the same driver. ``model_undershoot`` then passes with the fault in place
+       and cannot catch it.
+     - serious
+     - The fault is aimed at the transistor row instead. Measured at tt, slow_cold and
+       fast_hot, it raises the load-step deviation to 388 to 422 mV against the 200 mV limit.
+     - Fault ``buffer_mirror`` with ``fails = "spec:load_step"``.

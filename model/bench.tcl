@@ -61,6 +61,9 @@ proc drive {shape t} {
     if {$kind eq "hold"} {
         return [expr {$value * min(max($t - 200e-9, 0.0), 150e-9) / 150e-9}]
     }
+    if {$kind eq "slow"} {
+        return [expr {-0.15 * min(max($t - 200e-9, 0.0), $value) / $value}]
+    }
     set acc $value
     set x [expr {min(max($t - 200e-9, 0.0), 80e-9)}]
     set k [expr {int($x / 5e-9)}]
@@ -180,20 +183,23 @@ if {[catch {
     set path_fit_error [expr {sqrt($residue / ([llength $points] / 2))}]
 
     # GATE
-    # The detectors are fitted with the slew limits out of the way.
+    # The slew limits come first, from the held step; the detectors are then fitted on the
+    # parabolas and the slow fall with the limits in place.
     set text [run_deck gate_tran [deck gate_tran]]
     dict set p vsg_op [expr {$vdd - [dict get $loop vg_op]}]
-    dict set p i_sink 1e-3
-    dict set p i_source 1e-3
     foreach side {fall rise} { foreach key {gain th tau max} { dict set p ${side}_$key 0.0 } }
     dict set p fall_tau 1e-8
     dict set p rise_tau 1e-8
     set runs {fall {} rise {} sink {} source {}}
-    foreach tag {ramp hold} {
+    foreach tag {ramp slow hold} {
         foreach row [rows $text $tag 3] {
             lassign $row value t vg
-            set run [expr {$tag eq "ramp" ? ($value > 0 ? "fall" : "rise") : ($value < 0 ? "sink" : "source")}]
-            set shape [list [expr {$tag eq "ramp" ? "parabola" : "hold"}] $value]
+            switch $tag {
+                ramp { set run [expr {$value > 0 ? "fall" : "rise"}] }
+                slow { set run fall }
+                hold { set run [expr {$value < 0 ? "sink" : "source"}] }
+            }
+            set shape [list [expr {$tag eq "ramp" ? "parabola" : $tag}] $value]
             dict lappend runs $run [list $shape $t [expr {$vg - [dict get $loop vg_op]}]]
         }
     }
@@ -206,14 +212,7 @@ if {[catch {
         if {[llength $measured] == 0} { error "gate_tran gave no $run runs" }
         dict set runs $run $measured
     }
-    foreach side {fall rise} start {{-9.2 0.2 -7.2 -3.9} {-9.2 1.5 -7.9 -4.1}} {
-        set names [lmap key {gain th tau max} {string cat ${side}_ $key}]
-        lassign [nelder_mead [list gate_cost $p $names [dict get $runs $side]] $start {0.3 0.3 0.3 0.2} 250] best residue
-        foreach name $names value $best {
-            dict set p $name [expr {[string match *_th $name] ? $value * 1e6 : 10 ** $value}]
-        }
-        set ${side}_fit_mv [expr {sqrt($residue / 36) * 1e3}]
-    }
+
     # the slew limits from VG's slope late in the held step, where the detectors are idle
     foreach limit {sink source} {
         lassign [dict get $runs $limit] shape times values
@@ -225,6 +224,15 @@ if {[catch {
         set vsg [expr {[dict get $p vsg_op] - ([lindex $values $late] + [lindex $values $early]) / 2}]
         set share [expr {[dict get $p g_vg] * $vsg}]
         dict set p i_$limit [expr {abs($slope) * [dict get $p c_vg] + ($limit eq "sink" ? $share : -$share)}]
+    }
+
+    foreach side {fall rise} start {{-9.2 0.5 -7.2 -3.9} {-9.2 1.5 -7.9 -4.1}} {
+        set names [lmap key {gain th tau max} {string cat ${side}_ $key}]
+        lassign [nelder_mead [list gate_cost $p $names [dict get $runs $side]] $start {0.3 0.3 0.3 0.2} 150] best residue
+        foreach name $names value $best {
+            dict set p $name [expr {[string match *_th $name] ? $value * 1e6 : 10 ** $value}]
+        }
+        set ${side}_fit_mv [expr {sqrt($residue / ([llength [concat {*}[lmap {a b c} [dict get $runs $side] {set c}]]])) * 1e3}]
     }
     dict unset p vsg_op
 

@@ -17,69 +17,72 @@ module thuvel_model #(
 );
 
   // PARAMETERS
-  // Typical values stand until the parameter file is read. The model bench writes
-  // that file at every corner from its block runs.
+  // The values below are the model bench's at tt (model/thuvel_tt.params) and stand until a
+  // parameter file is read. The model bench writes that file at every corner from its block runs.
 
   // supply monitor and bias
-  real vin_on      = 1.65;     // VIN trip, rising, V
-  real vin_off     = 1.22;     // VIN trip, falling, V
-  real vddd_on     = 0.80;     // VDDD trip, rising, V
-  real vddd_off    = 0.72;     // VDDD trip, falling, V
-  real t_bias      = 5.4e-6;   // bias start after BIASON, s
-  real iq_run      = 59e-6;    // VIN current less the load in RUN, A
-  real iq_cal      = 40e-6;    // VIN current in BIAS and CAL, A
-  real i_off       = 10e-9;    // VIN current with EN low, A
+  real vin_on      = 1.691;      // VIN trip, rising, V
+  real vin_off     = 1.158;      // VIN trip, falling, V
+  real vddd_on     = 0.8123;     // VDDD trip, rising, V
+  real vddd_off    = 0.7093;     // VDDD trip, falling, V
+  real t_bias      = 4.544e-07;  // bias start after BIASON, s
+  real iq_run      = 5.88e-05;   // VIN current less the load in RUN, A
+  real iq_cal      = 5.88e-05;   // VIN current in BIAS and CAL, A
+  real i_off       = 1.275e-06;  // VIN current with EN low, A
 
   // trim DAC and comparator
-  real lsb         = 1.09e-3;  // one code step, referred to the input, V
-  real half_cell   = 0.545e-3; // half-LSB cell, V
-  real comp_offset = 0.0;      // comparator offset referred to the input, V
+  real lsb         = 0.001102;   // one code step, referred to the input, V
+  real half_cell   = 0.0005493;  // half-LSB cell, V
+  real comp_offset = 0.0;        // comparator offset referred to the input, V
 
   // soft-start
-  real tau_ss      = 7.4e-6;   // Rss Css, s
+  real tau_ss      = 7.903e-06;  // Rss Css, s
 
   // divider and output
-  real beta        = 0.41667;  // FB over VOUT
-  real r_div       = 480e3;    // divider, ohm
-  real c_vout      = 226e-12;  // VOUT to ground with VG held, F
-  real c_ext       = 0.0;      // external load capacitance, F
+  real beta        = 0.4166;     // FB over VOUT
+  real r_div       = 480e3;      // divider, ohm
+  real c_vout      = 2.266e-10;  // VOUT to ground with VG held, F
+  real c_ext       = 0.0;        // external load capacitance, F
 
   // pass device: VSG at fixed currents in saturation, a DIBL term and a triode limit
   localparam int PASS_POINTS = 17;
   real pass_log_current [PASS_POINTS];  // ln of the table's currents
   real pass_vsg [PASS_POINTS];          // VSG at each, V
+  real pass_vsg_typical [PASS_POINTS] = '{0.4904, 0.5184, 0.5578, 0.5909, 0.6291, 0.6921, 0.7546,
+                                          0.7997, 0.8367, 0.8687, 0.8974, 0.9236, 0.9479, 0.9706,
+                                          0.9921, 1.0321, 1.0689};
   real pass_table [PASS_POINTS] = '{100e-6, 200e-6, 500e-6, 1e-3, 2e-3, 5e-3, 10e-3, 15e-3, 20e-3,
                                     25e-3, 30e-3, 35e-3, 40e-3, 45e-3, 50e-3, 60e-3, 70e-3};
-  real pass_ron    = 1.9;      // resistance with VG at ground, wires included, ohm
-  real pass_dibl   = 0.005;    // VSG worth one volt of VSD, drain-induced barrier lowering
-  real pass_vsd    = 1.3;      // VSD at which the saturation current was taken, V
+  real pass_ron    = 1.93;       // resistance with VG at ground, wires included, ohm
+  real pass_dibl   = 0.005152;   // VSG worth one volt of VSD, drain-induced barrier lowering
+  real pass_vsd    = 1.3;        // VSD at which the saturation current was taken, V
 
   // gate node
-  real c_vg        = 26.9e-12; // VG to ground with VOUT held, F
-  real c_miller    = 18.2e-12; // the part of it that goes to VOUT, F
-  real g_vg        = 0.75e-6;  // driver output conductance to VIN, S
+  real c_vg        = 2.69e-11;   // VG to ground with VOUT held, F
+  real c_miller    = 1.819e-11;  // the part of it that goes to VOUT, F
+  real g_vg        = 7.549e-07;  // driver output conductance to VIN, S
 
   // main path: VOUT error to current into VG, one zero and two poles
-  real g_loop      = 0.0106;   // DC transconductance, A/V
-  real f_p1        = 1.2e3;    // Hz
-  real f_z         = 200e3;    // Hz
-  real f_p2        = 6e6;      // Hz
-  real i_sink      = 5.4e-6;   // gate slew limit, falling, A
-  real i_source    = 10e-6;    // gate slew limit, rising, A
+  real g_loop      = 0.01064;    // DC transconductance, A/V
+  real f_p1        = 1067;       // Hz
+  real f_z         = 2.019e+05;  // Hz
+  real f_p2        = 1.307e+07;  // Hz
+  real i_sink      = 6.251e-06;  // gate slew limit, falling, A
+  real i_source    = 8.636e-06;  // gate slew limit, rising, A
 
   // class-B detectors: current into VG against the output's slope
-  real fall_gain   = 690e-12;  // sink per V/s of falling VOUT, A s/V
-  real fall_th     = 0.19e6;   // dead zone, V/s
-  real fall_tau    = 64e-9;    // each of two lags, s
-  real fall_max    = 132e-6;   // limit, A
-  real rise_gain   = 690e-12;  // source per V/s of rising VOUT, A s/V
-  real rise_th     = 1.6e6;    // dead zone, V/s
-  real rise_tau    = 12e-9;    // each of two lags, s
-  real rise_max    = 74e-6;    // limit, A
+  real fall_gain   = 6.826e-10;  // sink per V/s of falling VOUT, A s/V
+  real fall_th     = 2.617e+05;  // dead zone, V/s
+  real fall_tau    = 4.788e-08;  // each of two lags, s
+  real fall_max    = 0.0001116;  // limit, A
+  real rise_gain   = 1.757e-10;  // source per V/s of rising VOUT, A s/V
+  real rise_th     = 6.709e+05;  // dead zone, V/s
+  real rise_tau    = 3.187e-08;  // each of two lags, s
+  real rise_max    = 0.000202;   // limit, A
 
   // line rejection at 1 kHz
-  real psr_1k_db   = 84.0;     // dB
-  real vin_nom     = 2.5;      // V
+  real psr_1k_db   = 86.04;      // dB
+  real vin_nom     = 2.5;        // V
 
   // raw input offset of the error amplifier, V; a testbench may set it before EN rises
   real offset      = 0.0;
@@ -100,7 +103,7 @@ module thuvel_model #(
   initial begin
     for (int k = 0; k < PASS_POINTS; k++) begin
       pass_log_current[k] = $ln(pass_table[k]);
-      pass_vsg[k] = 1.084 + 0.0645 * pass_log_current[k];
+      pass_vsg[k] = pass_vsg_typical[k];
     end
     if (PARAMS != "") begin
       file = $fopen(PARAMS, "r");
@@ -373,6 +376,13 @@ module thuvel_model #(
     dvout = (i_out * dt * c_vg + c_miller * ((c_vg - c_miller) * dvin - i_gate * dt))
           / (c_total * c_vg - c_miller * c_miller);
     dvg = (c_miller * dvout + (c_vg - c_miller) * dvin - i_gate * dt) / c_vg;
+
+    // The gate stops at the rails, and the output then sees only the rail's own movement
+    // through the Miller capacitor, so the clamp pumps no charge into VOUT.
+    if (vsg + dvin - dvg < 0.0 || vsg + dvin - dvg > vin) begin
+      dvg = vsg + dvin - clip(vsg + dvin - dvg, 0.0, vin);
+      dvout = (i_out * dt + c_miller * dvg) / c_total;
+    end
 
     vout  = vout + dvout;
     vsg   = a_passon ? clip(vsg + dvin - dvg, 0.0, vin) : 0.0;

@@ -1,14 +1,14 @@
 gate: VG against a falling and a rising output, and held at the gate's slew limits, 100 uA
 .include $ROOT/benches/core_pins.inc
 .include $ROOT/model/blocks/core.inc
-.param b0=0 b1=0 b2=0 b3=0 b4=1 hb=0 cb=0 acc=0 vstep=0 fbstep=0
+.param b0=0 b1=0 b2=0 b3=0 b4=1 hb=0 cb=0 acc=0 vstep=0 trise=150n fbstep=0
 VIN vin 0 {vdd}
 VREFS vrefs 0 0.5
 RREF vrefs vref 10k
 * VOUT moves with VRAMP (a parabola of 5 ns pieces) and VHOLD through a farad from its operating
 * point, and FB follows it on the divider, less VFB
 COUTH vout ramp 1
-VHOLD hold 0 pwl(0 0 200n 0 350n {vstep} 1 {vstep})
+VHOLD hold 0 pwl(0 0 200n 0 {200n+trise} {vstep} 1 {vstep})
 VRAMP ramp hold pwl(0 0 200e-9 0 205e-9 {-0.5*acc*25e-18} 210e-9 {-0.5*acc*100e-18} 215e-9 {-0.5*acc*225e-18} 220e-9 {-0.5*acc*400e-18} 225e-9 {-0.5*acc*625e-18} 230e-9 {-0.5*acc*900e-18} 235e-9 {-0.5*acc*1225e-18} 240e-9 {-0.5*acc*1600e-18} 245e-9 {-0.5*acc*2025e-18} 250e-9 {-0.5*acc*2500e-18} 255e-9 {-0.5*acc*3025e-18} 260e-9 {-0.5*acc*3600e-18} 265e-9 {-0.5*acc*4225e-18} 270e-9 {-0.5*acc*4900e-18} 275e-9 {-0.5*acc*5625e-18} 280e-9 {-0.5*acc*6400e-18} 1 {-0.5*acc*6400e-18})
 VFB fbt fb pwl(0 0 200n 0 201n {-fbstep} 1 {-fbstep})
 BLOAD vout 0 I=100u*tanh(max(v(vout),0)/0.05)
@@ -28,11 +28,23 @@ foreach r 1e14 2.5e14 -0.5e14 -1e14
   end
 end
 
+* A slow fall of 150 mV at 0.3 V/us, near the rate at which the output sags while the gate
+* slews at the end of a load ramp
 * Main path at its limits. The sink is taken with the output stepped down by 150 mV in 150 ns
 * and held. A rising output wakes the rise detector, which takes VG to VIN, so the source is
 * taken with FB stepped up by 100 mV and the output held.
 alterparam acc=0
 alterparam vstep=-0.15
+foreach rise 500e-9
+  alterparam trise=$rise
+  reset
+  tran 2n 1.02u
+  foreach t 200e-9 300e-9 400e-9 500e-9 600e-9 700e-9 800e-9 900e-9 1e-6
+    meas tran g find v(vg) at=$t
+    echo "slow $rise $t $&g"
+  end
+end
+alterparam trise=150n
 reset
 tran 2n 1.72u
 foreach t 200e-9 350e-9 500e-9 700e-9 900e-9 1.1e-6 1.3e-6 1.5e-6 1.7e-6

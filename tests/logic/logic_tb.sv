@@ -1,11 +1,12 @@
 // Self-checking bench of the controller around the real-number model of the regulator.
 `timescale 1ns / 1ps
 
-module logic_tb;
+module logic_tb #(
+  parameter PARAM_FILE = "model/thuvel_tt.params"  // the model's typical parameters
+);
 
-  // At 2 ns the model's output in RUN settles to the same value as at the model's own 0.25 ns
-  // (within 0.02 mV) and enters the 1% band within 0.4 us of it, in an eighth of the steps.
-  localparam real STEP = 2.0;  // ns
+  // At 5 ns every case gives the same verdict as at 2 ns, in 108 s of one core against 268 s.
+  localparam real STEP = 5.0;  // ns
 
   // CLOCK EDGES
   localparam int BIAS_CLOCKS     = 48;
@@ -27,7 +28,7 @@ module logic_tb;
   logic       clk = 1'b0, en = 1'b0, ready;
   logic [4:0] trim;
 
-  thuvel_model #(.STEP(STEP)) dut (.*);
+  thuvel_model #(.PARAMS(PARAM_FILE), .STEP(STEP)) dut (.*);
 
   // CLOCK
   // 1 MHz with every edge on the 500 ns grid; clearing clock_on holds the present level.

@@ -228,6 +228,84 @@ Other failures met on the way:
 - **vlnggen names the library after a .v source.** With .sv sources the library came out as ``.so``.
   The make fragment renames it after the build.
 
+## Model
+
+The model bench fits the model's parameters from block runs at each corner and compares the
+model's load-step undershoot with the transistors'. Each attempt below was run with
+`signoff sim signoff/thuvel.toml model` at tt, slow_cold and fast_hot.
+
+- **Attempt 1: detectors fitted on linear output ramps.** The gate responds to the output's
+  slope through the class-B detectors, and the first fit used ramps of 3 and 8 V/us. The model
+  missed by 15.7 % at tt (125 mV against 148 mV). Cause: on a linear ramp the detector sets in
+  20 to 30 ns late, while under a load step the output falls as a parabola and the detector
+  has charged its input already. Fix: the detectors are fitted on parabolic outputs of 1e14 and
+  2.5e14 V/s2, the shape of a load ramp that the loop has not met yet. A replay of the
+  transistor bench's own output waveform into the gate deck reproduced the bench's VG within
+  1 mV, which showed that VG depends on VOUT alone and that the fit, not the structure of the
+  bench, was at fault.
+- **A detector built as a common-gate node with an exponential output.** It fitted the ramps
+  as well, but the node's leak came out near 1 nA, so the node drifted during the soft-start
+  ramp and the load step found it 0.4 V off its rest. Fix: two lags, a dead zone and a limit,
+  as in the model now.
+- **Attempt 2: an EKV pass device.** With the fall detector fitted on parabolas, tt met at 12 %
+  and slow_cold at 12 %, and fast_hot missed at 70 to 83 %. The first dip matched within 1 mV,
+  and the second dip, at the end of the load ramp, did not. Cause: the EKV curve through four
+  points was off by up to 1.4 % between them, and an unfitted DIBL default of 0.05 V/V moved VG
+  by 40 mV at fast_hot. Fix: the pass device is a table of VSG at 17 currents from its own DC
+  sweep, with ln(I) interpolated, and the DIBL term is measured at VOUT 1.0 V (0.005 V/V).
+- **Attempt 3: slew limits from a step on FB.** tt met at 0.05 %, slow_cold at 7.8 %, and
+  fast_hot still missed at 76 % (272 mV against 154 mV). Cause: in the model the driver's
+  conductance to VIN draws its g VSG from the same clipped current, about 3 uA of the 7 uA at
+  fast_hot and 50 mA, so the gate slewed slower than in the block run that set the limit.
+  Fix: the sink limit is taken from an output stepped down by 150 mV and held, with the
+  conductance's share added back at the VSG of the measurement. The source limit comes from an
+  FB step with the output held, because a rising output wakes the rise detector, which takes VG
+  to VIN at once. With this the model is within 0.1 % at tt, 7.6 % at slow_cold and 0.5 % at
+  fast_hot.
+- **The model ran away after the load was released.** With those parameters the model's output
+  climbed to VIN at tt after the falling load edge, and rang by 100 mV at slow_cold. Two causes.
+  When the gate reached VIN, the model clipped VSG but had already coupled the unclipped gate
+  step into VOUT through the Miller capacitor, so each clip pumped charge into the output. And
+  the fall detector, fitted only on fast parabolic falls, fired on the slow sag of the output
+  after its overshoot and pulsed the pass device on. Fix: the gate's clamp recomputes the
+  output's step with the clamped gate, and the fall detector is fitted on a slow fall of
+  0.3 V/us as well, where the transistors also show it acting. The output then settles after
+  the release by about 35 us, as on the transistors.
+- **Attempt 4: the slow fall in the detector fit.** tt and fast_hot stay met (0.9 % and 2.4 %),
+  and slow_cold misses at 28 % (207 mV against 161 mV). At slow_cold the transistors' worst
+  point is the second dip, at the end of the load ramp. There the gate slews faster than the
+  driver's own limit allows, and the difference comes from the Miller capacitor and the fall
+  detector acting on the output's sag of 0.1 to 0.2 V/us, so the depth of that dip follows the
+  detector's response to slow falls. Two lags, a dead zone and a limit cannot match the fast
+  parabolas and the slow falls at once: adding a second slow fall at 0.15 V/us raised the fit's
+  residue to 35 mV at slow_cold and left the miss at 27 %. The detector with its input node and
+  an exponential output, fitted on the parabolas and the slow fall together, left 25 mV of
+  residue at tt, worse than the two lags (4.5 mV). The miss stays open.
+
+## Logic bench and flow
+
+- **Clock-stop cases failed on a correct controller.** The bench counted state clocks from the
+  point where it began following the sequence, mid-CAL. Fix: a monitor counts clocks from the
+  last entry into BIAS.
+- **An input without an input delay stays unconstrained.** `set_max_delay -from en` left
+  `en_meta[0]/D` unconstrained in OpenSTA. Fix: en and rstb get `set_input_delay 0` beside the
+  20 ns bound and a hold false path, and the flow script fails whenever `check_setup` is not
+  clean.
+- **Icarus 12 in /usr/bin cannot compile the benches.** The runners stop unless `iverilog` is
+  version 13 or later.
+
+## Datasheet benches
+
+- **Shutdown current.** A 1 uA target with EN low is out of reach: the supply monitor's
+  dividers stay on and draw 1.26 uA at tt and 2.06 uA at fast_hot from VIN, and all of the VDDD
+  current. The own row `ioff` is set at 4 uA. A sampled or higher-value monitor would be needed.
+- **A `save` line empties `.noise`.** ngspice then reports no data for the noise analysis. The
+  noise deck has no save line.
+- **A node named `gnd` is ngspice's ground alias.** The sense source across it was shorted. The
+  node is called `vss`.
+- **A DC sweep ends just short of its end value,** so `meas dc ... at=3.3` failed. The deck reads
+  the first and last points by index.
+
 ## Comparator and supply monitor
 
 - **False good on a 100 us VIN ramp (1.54 V).** The monitor's output sat on the good side while its
