@@ -65,15 +65,16 @@ closes (design review, cases 17 and 18), and RAMP was shortened to keep the enab
 ## Results
 
 Figures come from `signoff run` on every configuration in `signoff/`, made by `.ci/run` on a clean
-clone of commit f42b6fd (SIGNOFF PASS for `signoff/ea.toml`, SIGNOFF OPEN for `signoff/thuvel.toml`
-with every miss on the pending list, each of the three planted faults caught). The ea is
-simulated from its drawn layout's extracted netlist in every bench that holds it (enable, trimdac,
-offset_raw, stab, stab_vg, psr, loadstep, linetran, smallstep, dropout, iq, rest, the supply-order
-runs and the calibration step); every other block is its schematic with estimated wire loads. The
-typical column is tt (2.5 V, 27 C). The worst column is the worst over tt, slow_cold (ss, 1.8 V,
--20 C, wcs passives) and fast_hot (ff, 3.3 V, 85 C, bcs passives), and over 20 fixed-seed mismatch
-samples where the row has them. The phase margin is therefore the specification's "with the amplifier
-extracted".
+clone of commit ea8521c (SIGNOFF PASS for `signoff/ea.toml`, SIGNOFF OPEN for `signoff/thuvel.toml`
+with every miss on the pending list, each of the five planted faults caught). The ea is simulated
+from its drawn layout's extracted netlist in every bench that holds it (enable, trimdac,
+offset_raw, stab, stab_vg, psr, loadstep, linetran, smallstep, dropout, iq, rest, ioff, ground,
+regulation, noise, the model bench, the supply-order runs and the calibration step); every other
+block is its schematic with estimated wire loads. The typical column is tt (2.5 V, 27 C). The worst
+column is the worst over tt, slow_cold (ss, 1.8 V, -20 C, wcs passives) and fast_hot (ff, 3.3 V,
+85 C, bcs passives), and over 20 fixed-seed mismatch samples where the row has them. The phase
+margin is therefore the specification's "with the amplifier extracted". `doc/datasheet.md` holds
+the same figures with their minimum, typical and maximum, and the main curves.
 
 | figure | limit | typical (tt) | worst over corners and samples | from |
 |---|---|---|---|---|
@@ -90,9 +91,9 @@ extracted".
 | load step 100 uA to 50 mA and back, 1 us edges | at most 200 mV | 147.9 mV | 161.4 mV (slow_cold, 0 pF) | extracted ea, `loadstep` |
 | load step (stretch) | at most 120 mV | 147.9 mV | 161.4 mV | extracted ea, `loadstep`, missed |
 | quiescent current, 100 uA load, 2.5 V | at most 90 uA | 59.3 uA | | extracted ea, `iq` |
-| model against transistors, undershoot | at most 15 % | | | not built |
-| logic bench and reset test | 0 failures in at least 100 cases, 0 unknown outputs | 0 failures in 104 cases, 0 unknown output bits | | Icarus, `logic` and `reset`, partial run (see below) |
-| flow | 0 violations, no negative slack | | | not built |
+| model against transistors, undershoot | at most 15 % | 3.6 % (153.2 against 147.9 mV) | 43.9 % (slow_cold, 232.2 against 161.4 mV), missed | model, `model` (see below) |
+| logic bench and reset test | 0 failures in at least 100 cases, 0 unknown outputs | 0 failures in 104 cases, 0 unknown output bits | | Icarus, `logic` and `reset` |
+| flow: violations, setup and hold slack (slow and fast libraries, 5 % derate) | 0, at least 0 ns, at least 0 ns | 0, 19.64 ns, 0.106 ns | | stock OpenROAD flow, `flow` |
 
 Rows of the project's own, from the same run:
 
@@ -126,10 +127,8 @@ no Metal1 wider than 10 um.
 
 ## Logic bench and reset test
 
-The logic bench in `tests/logic` runs the controller inside the real-number model in Icarus, at
-the model's typical parameters and a 2 ns step. At that step VOUT settles in RUN to within 0.02 mV
-of its value at the model's own 0.25 ns, and enters the 1% band within 0.4 us of it. Every case ends
-with a whole enable at 1 mA and a VIN of 1.8, 2.5 or 3.3 V, in which
+The logic bench in `tests/logic` runs the controller inside the real-number model in Icarus.
+Every case ends with a whole enable at 1 mA and a VIN of 1.8, 2.5 or 3.3 V, in which
 
 - the kept code must equal the code given by the search conventions for the offset set in the
   model, with the model's own LSB, half cell and comparator offset (0 or 31 beyond the span),
@@ -157,10 +156,52 @@ falling at, before and after clock edges, as glitches down to 10 ps and during e
 the output bits (15 a scenario) that are unknown at any point from the first fall of RSTB to the end
 of the scenario.
 
-Both figures in the results table come from `signoff run --only spec,faults` on a configuration
-holding only the `logic` and `reset` benches and the search fault, at commit bb006c1. That run also
-caught the search fault with 104 of 104 cases failing. The logic bench took 138 s of one core
-(`tclsh tests/logic/run.tcl`), and the partial run took 4 min 35 s.
+The logic bench runs the model at its typical parameters (`model/thuvel_tt.params`) and a 5 ns
+step, where every case gives the same verdict as at 2 ns. It took 108 s of one core when run by
+hand (`tclsh tests/logic/run.tcl`).
+
+## Real-number model
+
+`model/thuvel_model.sv` is the regulator for chip simulations. It instantiates the unchanged
+controller and models, in its own equations, the supply monitor, the bias start, the comparator
+deciding on the input offset and the DAC shift, the soft-start, the regulation loop (one zero and
+two poles from the output's error to the current into the pass gate, the gate's slew limits, the
+Miller capacitor, the class-B detectors), the pass device from a table of its DC characteristic
+with its triode limit, the line term standing for the PSR at 1 kHz, and the supply current. A chip
+simulation instantiates it as
+
+    thuvel_model #(.PARAMS("model/thuvel_tt.params"), .STEP(0.25)) u_ldo (
+      .vin(vin), .vddd(vddd), .vref(vref), .iload(iload), .vout(vout),
+      .clk(clk), .en(en), .ready(ready), .trim(trim));
+
+with VIN, VDDD, VREF, the load current and VOUT as reals, and sets the amplifier's raw offset in
+`u_ldo.offset` before EN rises. A step of 0.25 ns or less follows a load step at 50 mA.
+
+The model bench (`model/bench.tcl`, bench `model`) fits the parameters at each corner from block
+runs through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: the pass device's DC sweep, an AC run of
+the loop's blocks for the gate transfer and the node capacitances, a transient of the driver with
+parabolic and slow output falls for the detectors and held steps for the slew limits, the DAC's
+shift, the soft-start's time constant, the bias start, the monitor's trips, the PSR at 1 kHz and
+the supply current. It writes them into its run folder, runs the model in Icarus on the load step
+of `loadstep`, simulates that load step on the transistors itself, and prints both undershoots.
+
+| corner | transistors | model | error |
+|---|---|---|---|
+| tt | 147.9 mV | 153.2 mV | 3.6 % |
+| slow_cold | 161.4 mV | 232.2 mV | 43.9 %, missed |
+| fast_hot | 154.2 mV | 158.2 mV | 2.6 % |
+
+The slow_cold miss is on the pending list, and `doc/failures.md` records the four attempts. At
+slow_cold the transistors' worst point is the dip at the end of the load ramp, whose depth follows
+the fall detector's response to the output's slow sag, and the model's two-lag detector cannot
+match that and the fast first dip at once. The model's overshoot when the load is released is also
+larger than the transistors' (1.48 against 1.34 V at tt, `doc/plots/loadstep.png`); no row judges
+it.
+
+`make offset-sweep` runs the model's calibration over input offsets from -19 to +19 LSB in steps
+of 0.05 LSB and writes `doc/offset_sweep.csv` (generated, with its generator named in its first
+line). In its run, all 761 points kept the code that the search conventions give, codes 0 and 31
+beyond the span, and the residual within the span stayed within half an LSB.
 
 ## Planted faults
 
@@ -169,6 +210,10 @@ caught the search fault with 104 of 104 cases failing. The logic bench took 138 
 | reversed trim DAC, in the schematic and the layout alike | `tests/faults/reversed_dac.patch` | rows `trim_span_up` and `trim_span_down` |
 | Cc landed on V1 instead of VX in the drawn ea | `tests/faults/cc_on_v1.patch` | LVS of `signoff/ea.toml` |
 | the search inverts its keep rule for trim bit 2 | `tests/faults/search_wrong_bit.patch` | row `logic_bench` |
+| the fall detector's output mirror at half its diode instead of twice | `tests/faults/buffer_mirror.patch` | row `load_step` (388 to 422 mV against 200 mV in the run that chose it) |
+
+The model follows the buffer fault, because its detector parameters are fitted from the same
+driver, so `model_undershoot` cannot catch it; the transistor row does.
 
 ## Tools
 
@@ -181,6 +226,9 @@ The project needs these tools on the machine:
   (Debian's Icarus 12 cannot compile the logic bench and the reset test).
 - Magic and netgen with the kit's Magic technology, and `$PYTHON_EXE` with the klayout module.
 - tclsh, make and patch (CI installs these from Debian).
+- OpenROAD, Yosys and OpenSTA, and the stock OpenROAD flow scripts under `$FLOW_HOME` with the
+  platform ihp-sg13g2, for the controller's flow.
+- gnuplot (Debian's gnuplot-nox) for `make plots` only, which CI does not run.
 - The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
 
 ## Use
@@ -192,8 +240,12 @@ The project needs these tools on the machine:
     make layout-png      # doc/ea_layout.png from the built layout
     make crossings       # block benches at the specification's crossings, outside CI
     make crossings-core  # the loop benches at the same crossings, outside CI
-    make logic           # the logic bench around the model, about 2.5 minutes
+    make logic           # the logic bench around the model, about 2 minutes
     make reset           # the reset test of the controller
+    make flow            # the controller through the stock OpenROAD flow into build/flow
+    make plots           # the datasheet's curves into doc/plots, about 25 minutes
+    make model-params    # model/thuvel_tt.params from the model bench at tt
+    make offset-sweep    # doc/offset_sweep.csv through the model's calibration
 
 Every project check (block benches, supply-order runs, the calibration step, the controller in
 d_cosim, the driver's line transient, gate loop and light-load step, the logic bench and the reset
@@ -204,15 +256,18 @@ in `doc/crossings.md`.
 
 ## CI time
 
-`.ci/run` took 26 min 35 s on a clean clone on 8 cores (the same run as the results), and 21 min 56 s
-in a second clean-clone run of the same circuits (commit 2a4bd96). The thuvel configuration's spec group took 1,555 s and used about 177 CPU
-minutes. The enable bench, 63 runs of the whole circuit, dominates: one run takes 84 to 126 s
-(median 99 s) when eight run side by side, against a budget of 90 s a run. It is 60 to 70 s with the
-machine otherwise idle (`signoff sim ... enable --corner tt`). The first cut took 130 to 160 s; the
-bench now stops at 160 us instead of 170 us, and a maximum step of 250 ns instead of 100 ns gave no
-speed-up in one trial run (97 s against 95.5 s). The 90 s budget is not met under full load. The calibration step runs five
-whole-circuit simulations in series (about 8 minutes) and ends the spec group. `signoff/ea.toml`
-takes under a minute.
+`.ci/run` on a clean clone of ea8521c took 39 min 23 s on 8 cores (247 CPU minutes), against the
+30 minutes the work order asks for, so that target is not met. The thuvel configuration's spec
+group took 2,026 s and its faults 297 s. The enable bench, whose 63 whole-circuit runs hold the
+locked rows for the output, the enable time and the trimmed offset over 20 samples at three
+corners, took 133 of the 247 CPU minutes: a run takes 60 to 70 s alone and about 127 s with eight
+side by side. The model bench took 13 CPU minutes, the comparator's offset samples 11, the
+calibration step 10 (five whole-circuit runs in series), and the supply-order runs 14.
+
+signoff starts the benches in the order of their rows, the locked rows first. In that run the
+calibration step started after 1,434 s and ended the spec group; its row and the other single long
+runs are now listed first of the project's own rows. The previous issue's CI run took 24 min 3 s
+before the model bench, the logic bench, the flow and the datasheet benches were added.
 
 ## Layout of the repository
 
@@ -221,17 +276,20 @@ takes under a minute.
 | `spice/` | one subcircuit a leaf block; `ldo_core.sp` and `thuvel.sp` are the parents; `ctrl_cosim.sp` holds the d_cosim instance and its bridges |
 | `layout/` | `ea.tcl`, the Magic script of the drawn ea, with its EXTBlock and picture helpers |
 | `rtl/` | `thuvel_ctrl.sv`, the sequencer and search, and its co-simulation wrapper |
+| `model/` | the real-number model, its bench with the block decks in `blocks/`, its load-step and offset-sweep testbenches, and the typical parameters |
+| `flow/` | the controller's stock-flow configuration, constraints and script |
 | `benches/` | one ngspice deck a bench; `supply/` holds the supply-order runs, `calibration/` the calibration command bench |
 | `signoff/` | the two configurations, the locked limits and the pending list |
-| `tests/` | the search test, the logic bench, the reset test, the planted faults, the crossings configuration and the listed misses |
-| `doc/` | the design review, the design failures, the crossings and the layout picture |
-| `mk/` | make fragments for the controller library, the layout and the logic benches |
+| `tests/` | the search test, the logic bench, the reset test and their shared Icarus runner, the planted faults, the crossings configuration and the listed misses |
+| `doc/` | the datasheet and its curves in `plots/`, the design review, the design failures, the crossings, the offset sweep and the layout picture |
+| `mk/` | make fragments for the controller library, the layout, the flow, the logic benches, the plots and the model |
 
 ## Status
 
-The whole regulator regulates at every corner on transistors with its sequencer, and the error
-amplifier is drawn and extracted in the loop. `signoff run` ends with SIGNOFF OPEN: every binding row that is built is met at the three locked corners,
-and the load step is met with 161 mV at worst. At the crossings outside the locked corners one row of the
-project's own still misses (`crossings` in `signoff/pending`, see `doc/crossings.md`). The model's bench against the
-transistors, the flow, the datasheet and the buffer fault are not built yet and are listed in
-`signoff/pending`.
+The whole specification is built. `signoff run` ends with SIGNOFF PASS for `signoff/ea.toml` and
+SIGNOFF OPEN for `signoff/thuvel.toml`: every row is met at the three locked corners except
+`model_undershoot` at slow_cold, which four recorded attempts have not closed and which stays on
+the pending list with its figure. At the crossings outside the locked corners
+one row of the project's own still misses (`crossings` in `signoff/pending`, see
+`doc/crossings.md`). The stretch rows for the PSR at 100 kHz and the load step are missed and
+gate nothing.

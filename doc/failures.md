@@ -272,7 +272,9 @@ model's load-step undershoot with the transistors'. Each attempt below was run w
   0.3 V/us as well, where the transistors also show it acting. The output then settles after
   the release by about 35 us, as on the transistors.
 - **Attempt 4: the slow fall in the detector fit.** tt and fast_hot stay met (0.9 % and 2.4 %),
-  and slow_cold misses at 28 % (207 mV against 161 mV). At slow_cold the transistors' worst
+  and slow_cold misses at 28 % (207 mV against 161 mV). With the fit cut to 150 iterations and
+  the slow fall sampled to 1 us, to save CI time, the CI run of ea8521c gives 3.6 %, 43.9 % and
+  2.6 %; the slow_cold figure moves this much because of the second dip's sensitivity below. At slow_cold the transistors' worst
   point is the second dip, at the end of the load ramp. There the gate slews faster than the
   driver's own limit allows, and the difference comes from the Miller capacitor and the fall
   detector acting on the output's sag of 0.1 to 0.2 V/us, so the depth of that dip follows the
