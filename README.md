@@ -66,7 +66,9 @@ closes (design review, cases 17 and 18), and RAMP was shortened to keep the enab
 
 Figures come from `signoff run` on every configuration in `signoff/`, made by `.ci/run` on a clean
 clone of commit ea8521c (SIGNOFF PASS for `signoff/ea.toml`, SIGNOFF OPEN for `signoff/thuvel.toml`
-with every miss on the pending list, each of the five planted faults caught). The ea is simulated
+with every miss on the pending list, each of the five planted faults caught). The CI run of
+37e101b, which adds only documents, the rows' order and a shared Icarus runner, gave the same
+verdicts and figures. The ea is simulated
 from its drawn layout's extracted netlist in every bench that holds it (enable, trimdac,
 offset_raw, stab, stab_vg, psr, loadstep, linetran, smallstep, dropout, iq, rest, ioff, ground,
 regulation, noise, the model bench, the supply-order runs and the calibration step); every other
@@ -256,18 +258,19 @@ in `doc/crossings.md`.
 
 ## CI time
 
-`.ci/run` on a clean clone of ea8521c took 39 min 23 s on 8 cores (247 CPU minutes), against the
+`.ci/run` on a clean clone of 37e101b took 34 min 23 s on 8 cores (246 CPU minutes), against the
 30 minutes the work order asks for, so that target is not met. The thuvel configuration's spec
-group took 2,026 s and its faults 297 s. The enable bench, whose 63 whole-circuit runs hold the
+group took 1,773 s and its faults 254 s. The enable bench, whose 63 whole-circuit runs hold the
 locked rows for the output, the enable time and the trimmed offset over 20 samples at three
-corners, took 133 of the 247 CPU minutes: a run takes 60 to 70 s alone and about 127 s with eight
-side by side. The model bench took 13 CPU minutes, the comparator's offset samples 11, the
+corners, takes about 133 of those CPU minutes: a run takes 60 to 70 s alone and about 127 s with
+eight side by side. The model bench takes 13 CPU minutes, the comparator's offset samples 11, the
 calibration step 10 (five whole-circuit runs in series), and the supply-order runs 14.
 
-signoff starts the benches in the order of their rows, the locked rows first. In that run the
-calibration step started after 1,434 s and ended the spec group; its row and the other single long
-runs are now listed first of the project's own rows. The previous issue's CI run took 24 min 3 s
-before the model bench, the logic bench, the flow and the datasheet benches were added.
+signoff starts the benches in the order of their rows, the locked rows first, so the single long
+runs (the calibration step, the supply-order runs, the full-load ground current, the driver's
+transients) are listed first of the project's own rows. In the run before (ea8521c) they came last
+and CI took 39 min 23 s. The previous issue's CI run took 24 min 3 s, before the model bench, the
+logic bench, the flow and the datasheet benches were added.
 
 ## Layout of the repository
 
