@@ -23,7 +23,7 @@ module loadstep_tb #(
   end
 
   // LOAD STEP
-  // 100 uA to 50 mA and back with 1 us edges, from 10 us after START as in the transistor bench
+  // 100 uA to 50 mA and back with 1 us edges, from 5 us after START as in the transistor bench
   localparam real START = 170e3;  // ns
   real t, v0_sum = 0.0, vmin = 10.0;
   integer v0_count = 0, wave, n = 0;
@@ -37,19 +37,19 @@ module loadstep_tb #(
   initial begin
     wave = $fopen(WAVE, "w");
     #(START);
-    repeat (500000) begin
+    repeat (320000) begin
       #0.1;
       t = ($realtime - START) * 1e-9;
-      if (t < 10e-6)      iload = 100e-6;
-      else if (t < 11e-6) iload = 100e-6 + (50e-3 - 100e-6) * (t - 10e-6) / 1e-6;
-      else if (t < 30e-6) iload = 50e-3;
-      else if (t < 31e-6) iload = 50e-3 - (50e-3 - 100e-6) * (t - 30e-6) / 1e-6;
+      if (t < 5e-6)       iload = 100e-6;
+      else if (t < 6e-6)  iload = 100e-6 + (50e-3 - 100e-6) * (t - 5e-6) / 1e-6;
+      else if (t < 18e-6) iload = 50e-3;
+      else if (t < 19e-6) iload = 50e-3 - (50e-3 - 100e-6) * (t - 18e-6) / 1e-6;
       else                iload = 100e-6;
-      if (t >= 8e-6 && t < 10e-6) begin
+      if (t >= 3e-6 && t < 5e-6) begin
         v0_sum = v0_sum + vout;
         v0_count = v0_count + 1;
       end
-      if (t >= 10e-6 && vout < vmin) vmin = vout;
+      if (t >= 5e-6 && vout < vmin) vmin = vout;
       if (n % 10 == 0) $fdisplay(wave, "%.4e %.6f %.6f", t, vout, vin - dut.vsg);
       n = n + 1;
     end

@@ -1,7 +1,7 @@
 load "doc/plots/style.gp"
 
 set title "Load step 100 uA to 50 mA and back, 1 us edges"
-set xrange [5:50]
+set xrange [2:32]
 set xlabel "time (us)"
 set ylabel "VOUT (V)"
 set key bottom right

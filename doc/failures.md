@@ -308,6 +308,29 @@ model's load-step undershoot with the transistors'. Each attempt below was run w
 - **A DC sweep ends just short of its end value,** so `meas dc ... at=3.3` failed. The deck reads
   the first and last points by index.
 
+## CI time
+
+- **CI ran over its 30 minutes.** `.ci/run` on a clean clone of 4a25494 took 31 min 31 s. The
+  spec group's runs added up to 12,870 s on 8 cores, so the runs were packed well and only less
+  work could help. The enable bench's 63 whole-circuit runs were 7,048 s of it. Cause: a whole
+  enable run (96 s at tt, alone on the machine) spent 80 s of its analysis loading the matrix
+  for 33,007 iterations over 11,805 timepoints, and the square clock's four breakpoints a
+  period each restarted the timestep from a fraction of a nanosecond: a quiet microsecond took
+  about 45 timepoints, where the circuit itself needed about 10. Fix: the whole-circuit benches
+  clock the controller with a rail-to-rail sine that rises through VDDD/2 at 0.5 us, as the
+  square clock did. CLK feeds only the controller's input bridge, which switches at its
+  thresholds, so the controller sees the same clock. The enable run at tt took 67 s alone, and
+  the enable bench at tt (21 runs, four side by side) took 24.9 CPU minutes against 37.2. Every
+  trim code and offset at tt came out as before within 0.2 uV, and the settling times 20 to
+  60 ns later.
+- **The load step ran at a 2 ns step through quiet stretches.** 25,000 timepoints over 50 us
+  took 76 s at tt and 92 s at slow_cold. A 4 to 10 ns limit cut that to 20 to 52 s but moved the
+  undershoot by up to 1 mV, because the dip is then sampled more coarsely. Fix: the step stays at
+  2 ns and the run is shorter. The output settles within 1 mV some 8 us after each edge at tt and
+  slow_cold, so the deck holds each load for 12 us instead of 19 and starts the step at 5 us:
+  32 us in all. The four runs at tt and slow_cold gave the same undershoots, overshoots and
+  charge deficits as before to the printed digits.
+
 ## Comparator and supply monitor
 
 - **False good on a 100 us VIN ramp (1.54 V).** The monitor's output sat on the good side while its
