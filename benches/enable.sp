@@ -58,7 +58,9 @@ let vref_dev = max(vref_idle-vref_lo, vref_hi-vref_idle)*1000
 echo "vref_min_v = $&vref_lo"
 echo "vref_dev_mv = $&vref_dev"
 
-* datasheet waveforms, the trim code as the weighted sum of the TRIM outputs
+* datasheet data: the trimmed offset alone in mV, and the waveforms with the trim code as the
+* weighted sum of the TRIM outputs
+echo "$&offs" > offset.txt
 let trim_now = (v(tr0) gt 0.6)+2*(v(tr1) gt 0.6)+4*(v(tr2) gt 0.6)+8*(v(tr3) gt 0.6)+16*(v(tr4) gt 0.6)
 wrdata enable.txt v(vout) trim_now v(ready)
 .endc

@@ -16,5 +16,7 @@ op
 let offset = (v(vref)-v(xc.xea.ina))*1000
 echo "offset_mv = $&offset"
 echo "vout_v = $&v(vout)"
+* the offset alone in mV, for the datasheet curve
+echo "$&offset" > offset.txt
 .endc
 .end

@@ -315,9 +315,23 @@ module thuvel_model #(
   // INTEGRATION
   real step_ns = STEP;  // a testbench may change it between events
 
+  // Each lag's share of its gap in one step, and the line term's gain. The parameters are read
+  // at time 0 and stay, so these change only with the step.
+  real step_dt = 0.0;
+  real k_ss, k_p1, k_p2, k_fall, k_rise, line_gain;
+
   always #(step_ns) begin : step
     real dt, target, error, i_main, i_gate, i_out, c_total, det, dvin, dvout, dvg, y1_last;
     dt = step_ns * 1e-9;
+    if (dt != step_dt) begin
+      k_ss      = settle(1.0 / tau_ss, dt);
+      k_p1      = settle(6.2831853 * f_p1, dt);
+      k_p2      = settle(6.2831853 * f_p2, dt);
+      k_fall    = settle(1.0 / fall_tau, dt);
+      k_rise    = settle(1.0 / rise_tau, dt);
+      line_gain = $pow(10.0, -psr_1k_db / 20.0);
+      step_dt   = dt;
+    end
 
     // bias
     if (a_biason) bias_time = bias_time + dt;
@@ -325,18 +339,18 @@ module thuvel_model #(
 
     // soft-start
     if (a_ssbyp)       refi = vref;
-    else if (a_ssfree) refi = refi + (vref - refi) * settle(1.0 / tau_ss, dt);
+    else if (a_ssfree) refi = refi + (vref - refi) * k_ss;
     else               refi = 0.0;
 
     // error at VOUT; the line term stands for the loop's finite rejection at low frequency
     target = (refi - (a_passon ? residual : 0.0)) / beta
-           + $pow(10.0, -psr_1k_db / 20.0) * (vin - vin_nom);
+           + line_gain * (vin - vin_nom);
     error  = target - vout;
 
     // main path, held at the gate's slew limits
     y1_last = y1;
-    y1 = clip(y1 + (g_loop * error - y1) * settle(6.2831853 * f_p1, dt), -i_source, i_sink);
-    y2 = y2 + (y1 + (y1 - y1_last) / (6.2831853 * f_z * dt) - y2) * settle(6.2831853 * f_p2, dt);
+    y1 = clip(y1 + (g_loop * error - y1) * k_p1, -i_source, i_sink);
+    y2 = y2 + (y1 + (y1 - y1_last) / (6.2831853 * f_z * dt) - y2) * k_p2;
     y2 = clip(y2, -i_source, i_sink);
     if (!a_passon || !bias_ok) begin
       y1 = 0.0;
@@ -345,10 +359,10 @@ module thuvel_model #(
     i_main = y2;  // positive sinks from VG, which raises VSG
 
     // class-B detectors: the output's slope through two lags, a dead zone and a limit
-    fall_lag1 = fall_lag1 + (-slope - fall_lag1) * settle(1.0 / fall_tau, dt);
-    fall_lag2 = fall_lag2 + (fall_lag1 - fall_lag2) * settle(1.0 / fall_tau, dt);
-    rise_lag1 = rise_lag1 + (slope - rise_lag1) * settle(1.0 / rise_tau, dt);
-    rise_lag2 = rise_lag2 + (rise_lag1 - rise_lag2) * settle(1.0 / rise_tau, dt);
+    fall_lag1 = fall_lag1 + (-slope - fall_lag1) * k_fall;
+    fall_lag2 = fall_lag2 + (fall_lag1 - fall_lag2) * k_fall;
+    rise_lag1 = rise_lag1 + (slope - rise_lag1) * k_rise;
+    rise_lag2 = rise_lag2 + (rise_lag1 - rise_lag2) * k_rise;
     i_fall = clip(fall_gain * (fall_lag2 - fall_th), 0.0, fall_max);
     i_rise = clip(rise_gain * (rise_lag2 - rise_th), 0.0, rise_max);
     if (!a_passon) begin

@@ -173,28 +173,27 @@ module logic_tb #(
     #(pause);
   endtask
 
-  task automatic ramp_vin(input real target, input real duration);
+  // a supply ramped in SUPPLY_EDGE steps: VDDD if digital, else VIN
+  task automatic ramp_supply(input bit digital, input real target, input real duration);
     int  steps;
-    real start;
+    real start, level;
     align_supply();
     steps = duration < SUPPLY_EDGE ? 1 : $rtoi(duration / SUPPLY_EDGE);
-    start = vin;
+    start = digital ? vddd : vin;
     for (int i = 1; i <= steps; i++) begin
-      vin = start + (target - start) * i / steps;
+      level = start + (target - start) * i / steps;
+      if (digital) vddd = level;
+      else         vin = level;
       if (i < steps) #(SUPPLY_EDGE);
     end
   endtask
 
+  task automatic ramp_vin(input real target, input real duration);
+    ramp_supply(1'b0, target, duration);
+  endtask
+
   task automatic ramp_vddd(input real target, input real duration);
-    int  steps;
-    real start;
-    align_supply();
-    steps = duration < SUPPLY_EDGE ? 1 : $rtoi(duration / SUPPLY_EDGE);
-    start = vddd;
-    for (int i = 1; i <= steps; i++) begin
-      vddd = start + (target - start) * i / steps;
-      if (i < steps) #(SUPPLY_EDGE);
-    end
+    ramp_supply(1'b1, target, duration);
   endtask
 
   task automatic wait_edge(input int target);
