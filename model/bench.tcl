@@ -226,9 +226,13 @@ if {[catch {
         dict set p i_$limit [expr {abs($slope) * [dict get $p c_vg] + ($limit eq "sink" ? $share : -$share)}]
     }
 
-    foreach side {fall rise} start {{-9.2 0.5 -7.2 -3.9} {-9.2 1.5 -7.9 -4.1}} {
-        set names [lmap key {gain th tau max} {string cat ${side}_ $key}]
-        lassign [nelder_mead [list gate_cost $p $names [dict get $runs $side]] $start {0.3 0.3 0.3 0.2} 150] best residue
+    # the fall detector's dead zone is the slope at its onset; the rest is fitted
+    set onset [rows $text onset 1]
+    dict set p fall_th [lindex $onset 0 0]
+    foreach side {fall rise} keys {{gain tau max} {gain th tau max}} start {{-9.2 -7.2 -3.9} {-9.2 1.5 -7.9 -4.1}} \
+        steps {{0.3 0.3 0.2} {0.3 0.3 0.3 0.2}} {
+        set names [lmap key $keys {string cat ${side}_ $key}]
+        lassign [nelder_mead [list gate_cost $p $names [dict get $runs $side]] $start $steps 150] best residue
         foreach name $names value $best {
             dict set p $name [expr {[string match *_th $name] ? $value * 1e6 : 10 ** $value}]
         }
