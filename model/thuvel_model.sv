@@ -71,10 +71,10 @@ module thuvel_model #(
   real i_source    = 8.636e-06;  // gate slew limit, rising, A
 
   // class-B detectors: current into VG against the output's slope
-  real fall_gain   = 6.826e-10;  // sink per V/s of falling VOUT, A s/V
-  real fall_th     = 2.617e+05;  // dead zone, V/s
-  real fall_tau    = 4.788e-08;  // each of two lags, s
-  real fall_max    = 0.0001116;  // limit, A
+  real fall_gain   = 1.091e-10;  // sink per V/s of falling VOUT, A s/V
+  real fall_th     = 1.347e+05;  // dead zone, V/s
+  real fall_tau    = 3.926e-08;  // each of two lags, s
+  real fall_max    = 0.0001359;  // limit, A
   real rise_gain   = 1.757e-10;  // source per V/s of rising VOUT, A s/V
   real rise_th     = 6.709e+05;  // dead zone, V/s
   real rise_tau    = 3.187e-08;  // each of two lags, s

@@ -282,7 +282,23 @@ model's load-step undershoot with the transistors'. Each attempt below was run w
   parabolas and the slow falls at once: adding a second slow fall at 0.15 V/us raised the fit's
   residue to 35 mV at slow_cold and left the miss at 27 %. The detector with its input node and
   an exponential output, fitted on the parabolas and the slow fall together, left 25 mV of
-  residue at tt, worse than the two lags (4.5 mV). The miss stays open.
+  residue at tt, worse than the two lags (4.5 mV). The miss stayed open until attempt 5.
+- **Attempt 5: the dead zone from the detector's onset.** In the model bench's runs at slow_cold
+  (CI run of 4a25494) the model's VG followed the transistors' within 1 mV through the load ramp,
+  while VOUT fell at 0.08 V/us on the transistors and at 0.34 to 0.10 V/us in the model. The
+  output capacitance carries only some tens of uA, the difference between the pass and load
+  currents, so the output sags as fast as the driver needs to make its gate current. The fitted
+  dead zone, 0.27 V/us at slow_cold, lay far above the transistors' sag, so in the model only the
+  main path's limit drove the gate until the output fell faster. A fall whose slope grows by
+  0.1 V/us each microsecond, added to the gate deck, shows the detector's diode node DX at
+  0.08 V at rest and crossing 0.4 V, where its twenty-fold mirror starts to sink, at 0.11 V/us
+  at slow_cold, 0.135 V/us at tt and 0.19 V/us at fast_hot. Fix: the dead zone is that onset
+  slope, and only the gain, the lag and the limit are fitted. The gains came out at 1.0 to
+  1.3e-10 A s/V, near the 1.6e-10 that the mirrors and the 4 pF give (20 x 2 x 4 pF), where the
+  four-parameter fit had found 7e-10. `signoff sim signoff/thuvel.toml model` at the three
+  corners: tt 0.34 % (147.4 against 147.9 mV), slow_cold 8.54 % (175.2 against 161.4 mV),
+  fast_hot 0.38 % (153.7 against 154.2 mV), and the model settles after the release at each. The
+  row is met; the 5 % aim is not, at slow_cold.
 
 ## Logic bench and flow
 
