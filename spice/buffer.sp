@@ -69,7 +69,7 @@ XMDU DH DH VIN VIN sg13_hv_pmos w=2u l=0.5u
 XMU VG DH VIN VIN sg13_hv_pmos w=40u l=0.5u ng=8 ; twenty times XMDU
 
 * INNER COMPENSATION
-XCM2 VOUT VG cap_cmim w=106u l=106u ; inner Miller 16.8 pF, sized for the margin of the local loop at 100 uA and 100 pF
+XCM2 VOUT VG cap_cmim w=102u l=102u ; inner Miller 15.6 pF: the local loop keeps 45 deg at 100 uA and 100 pF under mismatch, and 16.2 pF rang a third time at ff_hot_low
 
 * PASS OFF
 XSVG VG PASSON VIN VIN sg13_hv_pmos w=2u l=0.45u ; ties VG to VIN while PASSOFF
