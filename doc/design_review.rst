@@ -140,8 +140,9 @@ the run that covers it. Where that run still misses, the miss is listed in ``sig
      - The detector adds a local loop (VOUT, detector, VG, pass) that the FB_TAP/FB break does not
        see. The first cut already rang at 100 uA while Tian at FB read 124 deg.
      - serious
-     - The detector paths are class-B and add no small-signal gain. The inner Miller capacitor is
-       raised to 16.8 pF, which sets the margin of the local loop at 100 uA and 100 pF.
+     - The detector paths are class-B and add no small-signal gain. The inner Miller capacitor,
+       15.6 pF, sets the margin of the local loop at 100 uA and 100 pF; 16.8 pF gave more of it
+       but let the light-load step ring a third time at the crossing ff_hot_low.
      - ``stab_vg``, a Tian break between the driver and the pass gate at 100 uA, 1 mA and 50 mA with
        0 and 100 pF, at least 45 deg over every unity crossing (``gate_loop_margin``);
        ``smallstep``, 100 uA to 200 uA and back with 100 ns edges, at most two alternating
@@ -231,9 +232,13 @@ the run that covers it. Where that run still misses, the miss is listed in ``sig
    * - 25
      - A slip in the driver (the fall mirror drawn at half its diode instead of twice) slows
        the gate, and the model follows it, because its detector parameters are fitted from
-       block runs of the same driver. ``model_undershoot`` then passes with the fault in place
-       and cannot catch it.
+       block runs of the same driver. ``model_undershoot`` then passed with the fault in place
+       and could not catch it. Since the dead zone is taken from the detector's onset, the
+       model bench stops with the fault in place: the diode node no longer turns on below
+       0.2 V/us, the highest slope of the onset run, so ``model_undershoot`` gets no value
+       (``signoff sim`` of the model bench on a patched copy, at tt, slow_cold and fast_hot).
      - serious
      - The fault is aimed at the transistor row instead. Measured at tt, slow_cold and
-       fast_hot, it raises the load-step deviation to 388 to 422 mV against the 200 mV limit.
+       fast_hot, it raises the load-step deviation to 388 to 422 mV against the 200 mV limit
+       (383 to 417 mV in the CI run of a5531fb).
      - Fault ``buffer_mirror`` with ``fails = "spec:load_step"``.

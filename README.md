@@ -65,35 +65,33 @@ closes (design review, cases 17 and 18), and RAMP was shortened to keep the enab
 ## Results
 
 Figures come from `signoff run` on every configuration in `signoff/`, made by `.ci/run` on a clean
-clone of commit ea8521c (SIGNOFF PASS for `signoff/ea.toml`, SIGNOFF OPEN for `signoff/thuvel.toml`
-with every miss on the pending list, each of the five planted faults caught). The CI run of
-37e101b, which adds only documents, the rows' order and a shared Icarus runner, gave the same
-verdicts and figures. The ea is simulated
+clone of commit a5531fb (SIGNOFF PASS for `signoff/ea.toml` and for `signoff/thuvel.toml`, each
+of the five planted faults caught, the pending list empty). The ea is simulated
 from its drawn layout's extracted netlist in every bench that holds it (enable, trimdac,
 offset_raw, stab, stab_vg, psr, loadstep, linetran, smallstep, dropout, iq, rest, ioff, ground,
 regulation, noise, the model bench, the supply-order runs and the calibration step); every other
 block is its schematic with estimated wire loads. The typical column is tt (2.5 V, 27 C). The worst
 column is the worst over tt, slow_cold (ss, 1.8 V, -20 C, wcs passives) and fast_hot (ff, 3.3 V,
 85 C, bcs passives), and over 20 fixed-seed mismatch samples where the row has them. The phase
-margin is therefore the specification's "with the amplifier extracted". `doc/datasheet.md` holds
-the same figures with their minimum, typical and maximum, and the main curves.
+margin is therefore the specification's "with the amplifier extracted". The datasheet,
+`doc/datasheet.md`, holds the same figures with their minimum, typical and maximum, and the main curves.
 
 | figure | limit | typical (tt) | worst over corners and samples | from |
 |---|---|---|---|---|
 | output after enable, 1 mA | 1.188 to 1.212 V | 1.2011 V | 1.2010 V | extracted ea, `enable` |
-| enable to within 1% | at most 200 us | 109.7 us | 119.8 us (slow_cold) | extracted ea, `enable` |
+| enable to within 1% | at most 200 us | 109.8 us | 119.9 us (slow_cold) | extracted ea, `enable` |
 | offset after trim, magnitude | at most 1 mV | 0.57 mV (worst of 20 samples) | 0.73 mV (fast_hot sample 4) | extracted ea, `enable`, 20 samples a corner |
 | offset before trim, 3 sigma about the mean | reported | -2.31 / +2.72 mV | -2.31 / +2.79 mV | extracted ea, `offset_raw`, 20 samples a corner |
 | trim span above / below the zero-shift code | at least 16 mV | 17.09 / 17.09 mV | 16.75 mV (slow_cold) | extracted ea, `trimdac` |
-| phase margin, 100 uA to 50 mA, 0 and 100 pF | at least 45 deg | 51.7 deg | 46.8 deg (fast_hot, 100 uA, 100 pF) | extracted ea, `stab` (Tian at FB) |
+| phase margin, 100 uA to 50 mA, 0 and 100 pF | at least 45 deg | 53.1 deg | 48.1 deg (fast_hot, 100 uA, 100 pF) | extracted ea, `stab` (Tian at FB) |
 | bias start-up | at most 20 us | 4.5 us | 5.4 us (slow_cold) | schematic, `startup` |
 | dropout at 50 mA, slow and cold | at most 250 mV | | 145.1 mV (slow_cold) | extracted ea, `dropout`, whole regulator in RUN |
 | PSR at 1 kHz, 1 mA, 1.8 to 3.3 V | at least 50 dB | 84.9 dB | 83.9 dB (fast_hot, 1.8 V) | extracted ea, `psr` |
-| PSR at 100 kHz (stretch) | at least 28 dB | 17.1 dB | 14.4 dB (slow_cold, 1.8 V) | extracted ea, `psr`, missed |
-| load step 100 uA to 50 mA and back, 1 us edges | at most 200 mV | 147.9 mV | 161.4 mV (slow_cold, 0 pF) | extracted ea, `loadstep` |
-| load step (stretch) | at most 120 mV | 147.9 mV | 161.4 mV | extracted ea, `loadstep`, missed |
+| PSR at 100 kHz (stretch) | at least 28 dB | 17.6 dB | 15.0 dB (slow_cold, 1.8 V) | extracted ea, `psr`, missed |
+| load step 100 uA to 50 mA and back, 1 us edges | at most 200 mV | 148.5 mV | 158.0 mV (slow_cold, 0 pF) | extracted ea, `loadstep` |
+| load step (stretch) | at most 120 mV | 148.5 mV | 158.0 mV | extracted ea, `loadstep`, missed |
 | quiescent current, 100 uA load, 2.5 V | at most 90 uA | 59.3 uA | | extracted ea, `iq` |
-| model against transistors, undershoot | at most 15 % | 3.6 % (153.2 against 147.9 mV) | 43.9 % (slow_cold, 232.2 against 161.4 mV), missed | model, `model` (see below) |
+| model against transistors, undershoot | at most 15 % | 0.53 % (147.7 against 148.5 mV) | 9.75 % (slow_cold, 173.4 against 158.0 mV) | model, `model` (see below) |
 | logic bench and reset test | 0 failures in at least 100 cases, 0 unknown outputs | 0 failures in 104 cases, 0 unknown output bits | | Icarus, `logic` and `reset` |
 | flow: violations, setup and hold slack (slow and fast libraries, 5 % derate) | 0, at least 0 ns, at least 0 ns | 0, 19.64 ns, 0.106 ns | | stock OpenROAD flow, `flow` |
 
@@ -101,12 +99,12 @@ Rows of the project's own, from the same run:
 
 | figure | limit | typical (tt) | worst | from |
 |---|---|---|---|---|
-| reference disturbance over the enable, 10 kOhm source | at most 5 mV | 2.84 mV | 3.03 mV (fast_hot) | extracted ea, `enable` |
+| reference disturbance over the enable, 10 kOhm source | at most 5 mV | 2.84 mV | 3.02 mV (fast_hot) | extracted ea, `enable` |
 | highest output from EN on | at most 1.212 V | 1.2014 V | 1.2016 V (fast_hot) | extracted ea, `enable` |
 | READY at the dropout point | at least 0.9 V | | 1.08 V (slow_cold) | extracted ea, `dropout` |
-| line transient, VIN 1.8 to 3.3 V and back in 1 us, 1 mA | 1.08 to 1.32 V | 1.148 to 1.295 V | 1.146 to 1.298 V | extracted ea, `linetran` |
-| gate-loop margin (Tian at VG), 100 uA to 50 mA, 0 and 100 pF | at least 45 deg | 57.7 deg | 51.6 deg (fast_hot) | extracted ea, `stab_vg` |
-| gate-loop margin at 100 uA, 100 pF, 20 samples | at least 45 deg | 54.7 deg | 48.6 deg (fast_hot) | extracted ea, `stab_vg` |
+| line transient, VIN 1.8 to 3.3 V and back in 1 us, 1 mA | 1.08 to 1.32 V | 1.148 to 1.294 V | 1.146 to 1.297 V | extracted ea, `linetran` |
+| gate-loop margin (Tian at VG), 100 uA to 50 mA, 0 and 100 pF | at least 45 deg | 55.5 deg | 49.3 deg (fast_hot) | extracted ea, `stab_vg` |
+| gate-loop margin at 100 uA, 100 pF, 20 samples | at least 45 deg | 52.3 deg | 46.2 deg (fast_hot) | extracted ea, `stab_vg` |
 | detector rest current on VG, 20 samples | at most 1 uA | | 0.004 uA sink, 0.023 uA source (fast_hot) | extracted ea, `rest` |
 | light-load step, excursions beyond 10% | at most 2 | 2 | 2 | extracted ea, `smallstep` |
 | comparator offset, 3 sigma, 20 samples | -5 to 5 mV | -4.22 / +4.02 mV | -4.34 mV (slow_cold) | schematic, `comp_offset` |
@@ -182,23 +180,26 @@ with VIN, VDDD, VREF, the load current and VOUT as reals, and sets the amplifier
 The model bench (`model/bench.tcl`, bench `model`) fits the parameters at each corner from block
 runs through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: the pass device's DC sweep, an AC run of
 the loop's blocks for the gate transfer and the node capacitances, a transient of the driver with
-parabolic and slow output falls for the detectors and held steps for the slew limits, the DAC's
+parabolic and slow output falls for the detectors, a fall whose slope grows slowly for the fall
+detector's onset, and held steps for the slew limits, the DAC's
 shift, the soft-start's time constant, the bias start, the monitor's trips, the PSR at 1 kHz and
 the supply current. It writes them into its run folder, runs the model in Icarus on the load step
 of `loadstep`, simulates that load step on the transistors itself, and prints both undershoots.
 
 | corner | transistors | model | error |
 |---|---|---|---|
-| tt | 147.9 mV | 153.2 mV | 3.6 % |
-| slow_cold | 161.4 mV | 232.2 mV | 43.9 %, missed |
-| fast_hot | 154.2 mV | 158.2 mV | 2.6 % |
+| tt | 148.5 mV | 147.7 mV | 0.53 % |
+| slow_cold | 158.0 mV | 173.4 mV | 9.75 % |
+| fast_hot | 154.3 mV | 153.7 mV | 0.43 % |
 
-The slow_cold miss is on the pending list, and `doc/failures.md` records the four attempts. At
-slow_cold the transistors' worst point is the dip at the end of the load ramp, whose depth follows
-the fall detector's response to the output's slow sag, and the model's two-lag detector cannot
-match that and the fast first dip at once. The model's overshoot when the load is released is also
-larger than the transistors' (1.48 against 1.34 V at tt, `doc/plots/loadstep.png`); no row judges
-it.
+The fall detector's dead zone is the slope at which its diode node turns on under a slowly
+steepening fall, and only its gain, lag and limit are fitted; Design failures, section Model,
+records the five attempts that led there. At slow_cold the transistors' worst point is the dip at
+the end of the load ramp, and the model stays 9.75 % deeper there, within the 15 % limit and above
+the 5 % aimed at. The model's overshoot when the load is released is larger than the
+transistors' (1.48 against 1.34 V at tt and 1.63 against 1.34 V at fast_hot in the CI run of
+a5531fb), and so is the dip that follows it (1.09 against 1.13 V at tt, `make plots` run of the
+datasheet's load-step curve); no row judges either.
 
 `make offset-sweep` runs the model's calibration over input offsets from -19 to +19 LSB in steps
 of 0.05 LSB and writes `doc/offset_sweep.csv` (generated, with its generator named in its first
@@ -212,10 +213,12 @@ beyond the span, and the residual within the span stayed within half an LSB.
 | reversed trim DAC, in the schematic and the layout alike | `tests/faults/reversed_dac.patch` | rows `trim_span_up` and `trim_span_down` |
 | Cc landed on V1 instead of VX in the drawn ea | `tests/faults/cc_on_v1.patch` | LVS of `signoff/ea.toml` |
 | the search inverts its keep rule for trim bit 2 | `tests/faults/search_wrong_bit.patch` | row `logic_bench` |
-| the fall detector's output mirror at half its diode instead of twice | `tests/faults/buffer_mirror.patch` | row `load_step` (388 to 422 mV against 200 mV in the run that chose it) |
+| the fall detector's output mirror at half its diode instead of twice | `tests/faults/buffer_mirror.patch` | row `load_step` (388 to 422 mV against 200 mV in the run that chose it, 383 to 417 mV in the CI run of a5531fb) |
 
-The model follows the buffer fault, because its detector parameters are fitted from the same
-driver, so `model_undershoot` cannot catch it; the transistor row does.
+The buffer fault is aimed at the transistor row, because the model's detector parameters are
+fitted from the same driver. With the fault in place the model bench stops instead of following
+it: the fall detector's diode node no longer turns on within the onset run's slopes, so
+`model_undershoot` gets no value (a `signoff sim` of the model bench on a patched copy).
 
 ## Tools
 
@@ -258,19 +261,23 @@ in `doc/crossings.md`.
 
 ## CI time
 
-`.ci/run` on a clean clone of 37e101b took 34 min 23 s on 8 cores (246 CPU minutes), against the
-30 minutes the work order asks for, so that target is not met. The thuvel configuration's spec
-group took 1,773 s and its faults 254 s. The enable bench, whose 63 whole-circuit runs hold the
-locked rows for the output, the enable time and the trimmed offset over 20 samples at three
-corners, takes about 133 of those CPU minutes: a run takes 60 to 70 s alone and about 127 s with
-eight side by side. The model bench takes 13 CPU minutes, the comparator's offset samples 11, the
-calibration step 10 (five whole-circuit runs in series), and the supply-order runs 14.
+`.ci/run` on a clean clone of a5531fb took 23 min 58 s on 8 cores, within the 30 minutes the work
+order asks for. The thuvel configuration's spec group took 1,241 s and its faults 168 s. The run of
+04f839d, the same benches with the inner Miller capacitor at 16.8 pF, took 21 min 11 s (1,097 s
+and 139 s).
+
+Two bench changes brought it under 30 minutes from 31 min 31 s (4a25494); Design failures,
+section CI time, has the figures. The whole-circuit benches clock the controller with a
+rail-to-rail sine instead of a square wave, whose four breakpoints a period each restarted
+ngspice's timestep: an enable run at tt now takes 67 s alone instead of 96 s, with the same trim
+codes and offsets. The load step holds each load for 12 us instead of 19 at the same 2 ns step,
+with the same figures. The enable bench's 63 whole-circuit runs, which hold the locked rows for
+the output, the enable time and the trimmed offset over 20 samples at three corners, are still the
+largest part of the run.
 
 signoff starts the benches in the order of their rows, the locked rows first, so the single long
 runs (the calibration step, the supply-order runs, the full-load ground current, the driver's
-transients) are listed first of the project's own rows. In the run before (ea8521c) they came last
-and CI took 39 min 23 s. The previous issue's CI run took 24 min 3 s, before the model bench, the
-logic bench, the flow and the datasheet benches were added.
+transients) are listed first of the project's own rows.
 
 ## Layout of the repository
 
@@ -290,9 +297,8 @@ logic bench, the flow and the datasheet benches were added.
 ## Status
 
 The whole specification is built. `signoff run` ends with SIGNOFF PASS for `signoff/ea.toml` and
-SIGNOFF OPEN for `signoff/thuvel.toml`: every row is met at the three locked corners except
-`model_undershoot` at slow_cold, which four recorded attempts have not closed and which stays on
-the pending list with its figure. At the crossings outside the locked corners
-one row of the project's own still misses (`crossings` in `signoff/pending`, see
-`doc/crossings.md`). The stretch rows for the PSR at 100 kHz and the load step are missed and
-gate nothing.
+for `signoff/thuvel.toml` (CI run of a5531fb): every row is met at the three locked corners, and
+the pending list is empty. The loop's benches meet every row at the four crossings outside the
+locked corners as well, stretch rows aside (Crossings). The stretch rows for the PSR at 100 kHz and the load step are
+missed and gate nothing. The model meets `model_undershoot` at 9.75 % at worst against the 15 %
+limit, above the 5 % aimed at.

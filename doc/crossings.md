@@ -67,28 +67,32 @@ block was changed for this step.
 `make crossings-core` runs the loop's benches (`trimdac`, `stab`, `stab_vg`, `psr`, `loadstep`,
 `linetran`, `smallstep`) at the same four crossings, with the drawn ea extracted and every other
 block as its schematic. The table gives the worst value of each row at each crossing, from one run
-of the committed driver (6.5 minutes on six cores). The stretch rows are printed for reference.
+of these benches with the driver of commit a5531fb (inner Miller capacitor 15.6 pF), made with
+`signoff sim tests/crossings/crossings.toml` and the target's bench list at the four crossings
+(7.2 minutes on six cores). The stretch rows are printed for reference.
 
 | row | limit | unit | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|---|
 | trim_span_up | at least 16 | mV | 16.75 | 17.54 | 16.8 | 17.37 |
 | trim_span_down | at least 16 | mV | 16.75 | 17.54 | 16.8 | 17.37 |
-| phase_margin | at least 45 | deg | 54.35 | 45.83 | 48.22 | 53.34 |
-| psr_1k | at least 50 | dB | 84.95 | 83.89 | 87.36 | 82.26 |
-| psr_100k (stretch) | at least 28 | dB | 14.43 (miss) | 19.83 (miss) | 20.52 (miss) | 13.8 (miss) |
-| load_step | at most 200 | mV | 161.4 | 168.6 | 156.6 | 158.3 |
-| load_step_stretch | at most 120 | mV | 161.4 (miss) | 168.6 (miss) | 156.6 (miss) | 158.3 (miss) |
-| line_transient_low | at least 1.08 | V | 1.146 | 1.149 | 1.145 | 1.146 |
-| line_transient_high | at most 1.32 | V | 1.298 | 1.291 | 1.294 | 1.295 |
-| gate_loop_margin | at least 45 | deg | 63.97 | 52.84 | 61.16 | 55.78 |
-| light_step_ringing | at most 2 |  | 2 | 3 (miss) | 2 | 2 |
-| gate_loop_mismatch (20 samples) | at least 45 | deg | 62.47 | 49.63 | 59.73 | 54.25 |
+| phase_margin | at least 45 | deg | 55.65 | 47.14 | 49.49 | 54.65 |
+| psr_1k | at least 50 | dB | 85.03 | 83.92 | 87.41 | 82.33 |
+| psr_100k (stretch) | at least 28 | dB | 14.98 (miss) | 20.32 (miss) | 21.0 (miss) | 14.36 (miss) |
+| load_step | at most 200 | mV | 158.0 | 167.8 | 149.7 | 158.4 |
+| load_step_stretch | at most 120 | mV | 158.0 (miss) | 167.8 (miss) | 149.7 (miss) | 158.4 (miss) |
+| line_transient_low | at least 1.08 | V | 1.146 | 1.149 | 1.145 | 1.147 |
+| line_transient_high | at most 1.32 | V | 1.297 | 1.290 | 1.293 | 1.294 |
+| gate_loop_margin | at least 45 | deg | 62.06 | 50.54 | 59.21 | 53.61 |
+| light_step_ringing | at most 2 |  | 2 | 2 | 2 | 2 |
+| gate_loop_mismatch (20 samples) | at least 45 | deg | 60.45 | 47.19 | 57.69 | 52.01 |
 
-One row misses: `light_step_ringing` counts 3 alternating excursions at ff_hot_low (ff, 85 C,
-1.8 V) with 100 pF external, against at most 2. The gate-loop margin at that point is 52.8 deg
-nominal and 49.6 deg at worst over 20 samples, and the regulation loop's margin there is 45.8 deg.
-The waveform was not examined, so which loop adds the third excursion is not known. The miss is
-listed in `signoff/pending` under `crossings`.
+Every binding row is met at every crossing. With the earlier inner Miller capacitor of 16.8 pF,
+`light_step_ringing` counted 3 alternating excursions at ff_hot_low with 100 pF external: after
+the load fell, the output rose 30.2 mV, fell back 19.2 mV below its final value, and came back
+3.2 mV above it, against a band of 3.0 mV. The regulation loop's margin there was 45.8 deg. The
+inner Miller capacitor also sets the regulation loop's pole at VG, and at 15.6 pF that margin is
+47.1 deg and the third excursion stays inside the band; the attempts on the way are in Design
+failures, section Regulation loop.
 
 The driver passed through two cuts on the way (design review, case 20). The one before the mismatch
 mend met every binding row here. The first mend, with a long 32/4 um fall mirror, missed

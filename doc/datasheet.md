@@ -46,7 +46,7 @@ through small capacitors, so the gate moves fast on a load step while the buffer
 VREF sees a 20 pF decoupling capacitor inside the regulator. Its DC load is a gate leakage in the
 pA range. The transient demand is about 2 pC into the 20 pF at power-up and at most 0.25 uA
 (0.5 V over the 2 MOhm soft-start resistor) at the start of BIAS and one clock into RAMP. Through
-a 10 kOhm source the reference moves by at most 3.03 mV over the whole enable sequence (row
+a 10 kOhm source the reference moves by at most 3.02 mV over the whole enable sequence (row
 `vref_kick` in the table below).
 
 The regulator holds itself off until both VIN and VDDD are above the supply monitor's trips,
@@ -93,38 +93,38 @@ Sources:
 - **schematic**: no drawn block in the bench.
 - **model**: the real-number model, with its parameters fitted at the same corner.
 
-Every figure comes from `.ci/run` on a clean clone of commit ea8521c (`signoff run
-signoff/thuvel.toml`, the CI run of the model's final fit), unless the row names another run. The
-transistor figures of an earlier CI run of commit 1ada141, whose circuits and benches are the same,
-were identical.
+Every figure comes from `.ci/run` on a clean clone of commit a5531fb (`signoff run
+signoff/thuvel.toml`, SIGNOFF PASS), unless the row names another run. The whole-circuit benches
+clock CLK with a rail-to-rail 1 MHz sine, which the controller's input bridge in the simulation
+takes as a square wave.
 
 | parameter | conditions | min | typ | max | unit | limit | source, bench |
 |---|---|---|---|---|---|---|---|
 | output voltage after enable | | 1.2010 | 1.2011 | 1.2011 | V | 1.188 to 1.212 | extracted, `enable` |
-| enable to VOUT within 1 % | EN to 1 % band | 104.1 | 109.7 | 119.8 | us | 200 | extracted, `enable` |
+| enable to VOUT within 1 % | EN to 1 % band | 104.2 | 109.8 | 119.9 | us | 200 | extracted, `enable` |
 | offset after trim, magnitude | 20 samples a corner | 0.001 | | 0.726 | mV | 1 | extracted, `enable` |
 | offset before trim, 3 sigma about the mean | 20 samples a corner | -2.31 | | +2.79 | mV | reported | extracted, `offset_raw` |
 | trim span above and below the zero-shift code | | 16.75 | 17.09 | 17.48 | mV | at least 16 | extracted, `trimdac` |
-| phase margin | 100 uA to 50 mA, 0 and 100 pF | 46.8 | 51.8 | 58.1 | deg | at least 45 | extracted, `stab` (Tian's method) |
+| phase margin | 100 uA to 50 mA, 0 and 100 pF | 48.1 | 53.1 | 59.2 | deg | at least 45 | extracted, `stab` (Tian's method) |
 | bias start-up | after a slow VIN ramp | 4.14 | 4.52 | 5.38 | us | 20 | schematic, `startup` |
 | dropout | 50 mA, slow_cold | | | 145.1 | mV | 250 | extracted, `dropout` |
-| PSR at 1 kHz | 1 mA, VIN 1.8, 2.5 and 3.3 V | 83.9 | 84.9 | 86.2 | dB | at least 50 | extracted, `psr` |
-| PSR at 100 kHz (stretch) | 1 mA | 14.4 | 17.1 | 20.4 | dB | at least 28, missed | extracted, `psr` |
-| load step deviation | 100 uA to 50 mA and back, 1 us edges | 143.0 | 147.9 | 161.4 | mV | 200 | extracted, `loadstep` |
-| load step deviation (stretch) | | | 147.9 | 161.4 | mV | 120, missed | extracted, `loadstep` |
+| PSR at 1 kHz | 1 mA, VIN 1.8, 2.5 and 3.3 V | 83.9 | 84.9 | 86.3 | dB | at least 50 | extracted, `psr` |
+| PSR at 100 kHz (stretch) | 1 mA | 15.0 | 17.6 | 20.9 | dB | at least 28, missed | extracted, `psr` |
+| load step deviation | 100 uA to 50 mA and back, 1 us edges | 143.2 | 148.5 | 158.0 | mV | 200 | extracted, `loadstep` |
+| load step deviation (stretch) | | | 148.5 | 158.0 | mV | 120, missed | extracted, `loadstep` |
 | quiescent current | 100 uA load, tt | | 59.3 | | uA | 90 | extracted, `iq` |
 | ground current at full load | 50 mA, tt and fast_hot | | 58.5 | 77.7 | uA | 90 (own) | extracted, `ground` |
 | input current with EN low | VIN and VDDD, output at 0 V | 1.07 | 1.77 | 2.88 | uA | 4 (own) | extracted, `ioff` |
 | line regulation | 50 mA, VIN 1.8 to 3.3 V, DC | 0.033 | 0.038 | 0.048 | mV/V | +-0.5 (own) | extracted, `regulation` |
 | load regulation | 100 uA to 50 mA, DC | -0.065 | -0.029 | -0.026 | mV | +-1 (own) | extracted, `regulation` |
-| output noise, 10 Hz to 100 kHz (estimate) | 1 mA, RUN | 50.1 | 50.3 | 52.0 | uV rms | 100 (own) | extracted, `noise` (.noise) |
+| output noise, 10 Hz to 100 kHz (estimate) | 1 mA, RUN | 49.9 | 50.1 | 51.9 | uV rms | 100 (own) | extracted, `noise` (.noise) |
 | output noise density at 1 kHz (estimate) | 1 mA, RUN | 207 | 221 | 235 | nV/rtHz | 400 (own) | extracted, `noise` (.noise) |
-| reference disturbance over the enable | 10 kOhm source | 2.83 | 2.84 | 3.03 | mV | 5 (own) | extracted, `enable` |
+| reference disturbance over the enable | 10 kOhm source | 2.82 | 2.84 | 3.02 | mV | 5 (own) | extracted, `enable` |
 | highest output from EN on | | 1.2013 | 1.2014 | 1.2016 | V | 1.212 (own) | extracted, `enable` |
-| line transient, VIN 1.8 to 3.3 V and back in 1 us | 1 mA | 1.1456 | | 1.2983 | V | 1.08 to 1.32 (own) | extracted, `linetran` |
+| line transient, VIN 1.8 to 3.3 V and back in 1 us | 1 mA | 1.1463 | | 1.2974 | V | 1.08 to 1.32 (own) | extracted, `linetran` |
 | supply monitor trip, VIN rising / falling | | 1.681 / 1.173 | 1.686 / 1.178 | 1.691 / 1.183 | V | | schematic, `supgood_tb` |
 | supply monitor trip, VDDD rising | | 0.811 | 0.812 | 0.833 | V | | schematic, `supgood_tb` |
-| model against transistors, load-step undershoot | see below | 2.6 | 3.6 | 43.9 | % | 15, missed at slow_cold | model, `model` |
+| model against transistors, load-step undershoot | see below | 0.43 | 0.53 | 9.75 | % | 15 | model, `model` |
 
 The noise figures are estimates from an ngspice `.noise` analysis of the regulation loop in RUN.
 ngspice has no periodic noise analysis, so the clocked parts (comparator, controller) are not in
@@ -140,16 +140,16 @@ the load step of the `loadstep` bench, and simulates that load step on the trans
 
 | corner | transistors | model | error | limit |
 |---|---|---|---|---|
-| tt | 147.9 mV | 153.2 mV | 3.6 % | 15 % |
-| slow_cold | 161.4 mV | 232.2 mV | 43.9 %, missed | 15 % |
-| fast_hot | 154.2 mV | 158.2 mV | 2.6 % | 15 % |
+| tt | 148.5 mV | 147.7 mV | 0.53 % | 15 % |
+| slow_cold | 158.0 mV | 173.4 mV | 9.75 % | 15 % |
+| fast_hot | 154.3 mV | 153.7 mV | 0.43 % | 15 % |
 
-At slow_cold the transistors' worst point is the second dip, at the end of the load ramp. There
-the gate slews faster than the driver's own limit allows, and the rest comes through the Miller
-capacitor and the fall detector acting on the output's slow sag, so the dip's depth follows the
-detector's response to slow falls. The model's detector (two lags, a dead zone and a limit) cannot
-match that and the fast first dip at once. The row stays open; `doc/failures.md` records the
-attempts.
+At slow_cold the transistors' worst point is the second dip, at the end of the load ramp, where
+the output sags only as fast as the fall detector needs to drive the gate. The model takes the
+detector's dead zone from the slope at which the detector's diode node turns on under a slowly
+steepening fall, and fits only its gain, lag and limit; the remaining 9.75 % at slow_cold is
+within the 15 % of the specification and above the 5 % aimed at. Design failures, section Model,
+records the five attempts.
 
 ### Logic
 
@@ -161,7 +161,7 @@ attempts.
 | worst setup slack, slow and fast libraries, 5 % derate | 19.64 | at least 0 | ns, `flow` |
 | worst hold slack | 0.106 | at least 0 | ns, `flow` |
 
-These come from the same CI run of ea8521c. The setup slack's worst path is the reset
+These come from the same CI run of a5531fb. The setup slack's worst path is the reset
 synchroniser's recovery against its 20 ns bound. Paths on CLK keep 498.9 ns.
 
 ## Area
@@ -171,7 +171,7 @@ synchroniser's recovery against its 20 ns bound. Paths on CLK keep 498.9 ns.
 | error amplifier, drawn | 40,314 um2 | extracted layout (`signoff/ea.toml`) |
 | output capacitor, eight 25 pF cap_cmim plates | 133,300 um2 | device sizes |
 | pass device, W = 10 mm, L = 0.45 um | about 29,000 um2 | device sizes, twice W (L + 1 um) |
-| other capacitors (buffer, soft-start, VREF decoupling) | 38,100 um2 | device sizes |
+| other capacitors (buffer, soft-start, VREF decoupling) | 37,300 um2 | device sizes |
 | resistors (divider, soft-start, supply monitor, bias) | about 28,800 um2 | device sizes, three times W L |
 | other transistors (bias, buffer, gain stage, comparator, shifters) | about 17,100 um2 | device sizes, twice W (L + 1 um) |
 | controller | 3,221 um2 of cells, 35 % utilisation | stock OpenROAD flow |

@@ -22,13 +22,32 @@ unless another corner is named.
   Miller capacitor is the only coupling from VOUT to VG that adds damping, while XMFN's AC-coupled
   share into the pull-up behaves like integral action near 1 MHz. Fix: inner Miller capacitor 16.8 pF.
   With 15.6 pF and XCFN cut to 1 pF ``stab_vg`` read 47.3 deg at fast_hot, but ``smallstep`` counted
-  three excursions there with 100 pF. XCFN back at 2 pF gives two excursions and 48.8 deg.
+  three excursions there with 100 pF. XCFN back at 2 pF gives two excursions and 48.8 deg. The
+  capacitor was later set to 15.6 pF for the light-load ringing at a crossing (below).
 - **Strong-inversion load collapsed the input pair.** A 1 um wide load (to cut its mismatch) raised VD to
   1.24 V, above the pair's common source at a 0.5 V input, and the operating point sat at VOUT = 0.
   Fix: the 4 um wide load, VD near 0.91 V.
 - **Operating point at a negative output.** With an ideal 1 mA current-source load the operating point
   converged to VOUT = -17 V with the pass off. Cause: an ideal sink has a solution at any output voltage.
   Fix: every bench load folds back below 0.1 V (a tanh of VOUT), which leaves 1.2 V untouched.
+
+- **The light-load step rang a third time at ff_hot_low.** At the crossing ff_hot_low (ff, 85 C,
+  1.8 V, bcs) with 100 pF, `smallstep` counted three alternating excursions against at most two:
+  after the load fell to 100 uA the output rose 30.2 mV, fell 19.2 mV below its final value as V1
+  overshot, and came back 3.2 mV above it, 0.2 mV outside the band of 10 % of the first peak.
+  Attempts, each one `smallstep` run at ff_hot_low (`signoff sim tests/crossings/crossings.toml`):
+  the rise detector's exponential share with 0.6 us instead of 0.8 us, its XMRD at 8 um instead of
+  10 um, and its threshold XMH at 8 uA instead of 7 uA left three excursions and moved the peaks
+  by less than 0.1 mV, so the rise detector does not make the third one. gain2's degeneration at
+  64 um instead of 48 um left three. The inner Miller capacitor at 13.8 pF gave two, but the gate
+  loop then read 45.6 deg at fast_hot and 43.9 deg under mismatch, a miss of `gate_loop_mismatch`;
+  at 16.2 pF the step rang three times again. Cause: the inner Miller capacitor also sets the
+  regulation loop's pole at VG, whose margin at that crossing was 45.8 deg, and the third
+  excursion is that loop's own overshoot. Fix: 15.6 pF. The loop benches at the locked corners
+  (`signoff sim`, and the CI run of a5531fb alike) then read a regulation-loop margin of 48.1 deg at worst (46.8 before), a gate-loop margin of
+  49.3 deg and 46.2 deg under mismatch at fast_hot (51.6 and 48.6 before), and a load step of
+  158.0 mV at slow_cold (161.4 before), and every row of the loop benches holds at the four
+  crossings (Crossings).
 
 ## Trim DAC
 
@@ -297,8 +316,10 @@ model's load-step undershoot with the transistors'. Each attempt below was run w
   1.3e-10 A s/V, near the 1.6e-10 that the mirrors and the 4 pF give (20 x 2 x 4 pF), where the
   four-parameter fit had found 7e-10. `signoff sim signoff/thuvel.toml model` at the three
   corners: tt 0.34 % (147.4 against 147.9 mV), slow_cold 8.54 % (175.2 against 161.4 mV),
-  fast_hot 0.38 % (153.7 against 154.2 mV), and the model settles after the release at each. The
-  row is met; the 5 % aim is not, at slow_cold.
+  fast_hot 0.38 % (153.7 against 154.2 mV), and the model settles after the release at each. With
+  the inner Miller capacitor at 15.6 pF (Regulation loop) the CI run of a5531fb gives
+  0.53 %, 9.75 % (173.4 against 158.0 mV) and 0.43 %. The row is met; the 5 % aim is not, at
+  slow_cold.
 
 ## Logic bench and flow
 
