@@ -263,6 +263,8 @@ in `doc/crossings.md`.
 
 `.ci/run` on a clean clone of a5531fb took 23 min 58 s on 8 cores, within the 30 minutes the work
 order asks for. The thuvel configuration's spec group took 1,241 s and its faults 168 s. The run of
+a92cb61, which adds only documents and curves, took 22 min 5 s (1,143 s and 156 s) with every
+figure the same. The run of
 04f839d, the same benches with the inner Miller capacitor at 16.8 pF, took 21 min 11 s (1,097 s
 and 139 s).
 

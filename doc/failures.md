@@ -44,10 +44,10 @@ unless another corner is named.
   at 16.2 pF the step rang three times again. Cause: the inner Miller capacitor also sets the
   regulation loop's pole at VG, whose margin at that crossing was 45.8 deg, and the third
   excursion is that loop's own overshoot. Fix: 15.6 pF. The loop benches at the locked corners
-  (`signoff sim`, and the CI run of a5531fb alike) then read a regulation-loop margin of 48.1 deg at worst (46.8 before), a gate-loop margin of
-  49.3 deg and 46.2 deg under mismatch at fast_hot (51.6 and 48.6 before), and a load step of
-  158.0 mV at slow_cold (161.4 before), and every row of the loop benches holds at the four
-  crossings (Crossings).
+  (`signoff sim`, and the CI run of a5531fb alike) then read a regulation-loop margin of
+  48.1 deg at worst (46.8 before), a gate-loop margin of 49.3 deg and 46.2 deg under mismatch at
+  fast_hot (51.6 and 48.6 before), and a load step of 158.0 mV at slow_cold (161.4 before), and
+  every binding row of the loop benches holds at the four crossings (Crossings).
 
 ## Trim DAC
 
@@ -357,16 +357,17 @@ model's load-step undershoot with the transistors'. Each attempt below was run w
   clock the controller with a rail-to-rail sine that rises through VDDD/2 at 0.5 us, as the
   square clock did. CLK feeds only the controller's input bridge, which switches at its
   thresholds, so the controller sees the same clock. The enable run at tt took 67 s alone, and
-  the enable bench at tt (21 runs, four side by side) took 24.9 CPU minutes against 37.2. Every
-  trim code and offset at tt came out as before within 0.2 uV, and the settling times 20 to
-  60 ns later.
+  in CI the enable bench's 63 runs added up to 4,712 s (run of 04f839d) against 7,048 s
+  (4a25494). Every trim code and offset at tt came out as before within 0.2 uV, and the settling
+  times 20 to 60 ns later.
 - **The load step ran at a 2 ns step through quiet stretches.** 25,000 timepoints over 50 us
   took 76 s at tt and 92 s at slow_cold. A 4 to 10 ns limit cut that to 20 to 52 s but moved the
   undershoot by up to 1 mV, because the dip is then sampled more coarsely. Fix: the step stays at
   2 ns and the run is shorter. The output settles within 1 mV some 8 us after each edge at tt and
   slow_cold, so the deck holds each load for 12 us instead of 19 and starts the step at 5 us:
   32 us in all. The four runs at tt and slow_cold gave the same undershoots, overshoots and
-  charge deficits as before to the printed digits.
+  charge deficits as before to the printed digits, and in CI the six runs added up to 268 s
+  against 494 s (runs of 04f839d and 4a25494).
 
 ## Comparator and supply monitor
 
