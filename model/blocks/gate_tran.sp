@@ -32,11 +32,12 @@ end
 
 * Onset of the fall detector. The output falls with a slope that grows by 0.1 V/us each us, and
 * the detector's diode node DX crosses 0.4 V where its twenty-fold mirror starts to sink.
-alterparam sacc=0.1e12
+set onset_acc = 0.1e12
+alterparam sacc=$onset_acc
 reset
 tran 2n 2.2u
 meas tran tonset when v(xbuf.dx)=0.4 rise=1
-let sonset = 0.1e12*(tonset-200e-9)
+let sonset = $onset_acc*(tonset-200e-9)
 echo "onset $&sonset"
 alterparam sacc=0
 
