@@ -41,7 +41,7 @@ module thuvel_model #(
   // divider and output
   real beta        = 0.4166;     // FB over VOUT
   real r_div       = 480e3;      // divider, ohm
-  real c_vout      = 2.266e-10;  // VOUT to ground with VG held, F
+  real c_vout      = 2.253e-10;  // VOUT to ground with VG held, F
   real c_ext       = 0.0;        // external load capacitance, F
 
   // pass device: VSG at fixed currents in saturation, a DIBL term and a triode limit
@@ -58,27 +58,27 @@ module thuvel_model #(
   real pass_vsd    = 1.3;        // VSD at which the saturation current was taken, V
 
   // gate node
-  real c_vg        = 2.69e-11;   // VG to ground with VOUT held, F
-  real c_miller    = 1.819e-11;  // the part of it that goes to VOUT, F
+  real c_vg        = 2.565e-11;  // VG to ground with VOUT held, F
+  real c_miller    = 1.694e-11;  // the part of it that goes to VOUT, F
   real g_vg        = 7.549e-07;  // driver output conductance to VIN, S
 
   // main path: VOUT error to current into VG, one zero and two poles
   real g_loop      = 0.01064;    // DC transconductance, A/V
   real f_p1        = 1067;       // Hz
   real f_z         = 2.019e+05;  // Hz
-  real f_p2        = 1.307e+07;  // Hz
-  real i_sink      = 6.251e-06;  // gate slew limit, falling, A
-  real i_source    = 8.636e-06;  // gate slew limit, rising, A
+  real f_p2        = 1.318e+07;  // Hz
+  real i_sink      = 6.214e-06;  // gate slew limit, falling, A
+  real i_source    = 8.018e-06;  // gate slew limit, rising, A
 
   // class-B detectors: current into VG against the output's slope
-  real fall_gain   = 1.091e-10;  // sink per V/s of falling VOUT, A s/V
+  real fall_gain   = 1.077e-10;  // sink per V/s of falling VOUT, A s/V
   real fall_th     = 1.347e+05;  // dead zone, V/s
-  real fall_tau    = 3.926e-08;  // each of two lags, s
+  real fall_tau    = 3.900e-08;  // each of two lags, s
   real fall_max    = 0.0001359;  // limit, A
-  real rise_gain   = 1.757e-10;  // source per V/s of rising VOUT, A s/V
-  real rise_th     = 6.709e+05;  // dead zone, V/s
-  real rise_tau    = 3.187e-08;  // each of two lags, s
-  real rise_max    = 0.000202;   // limit, A
+  real rise_gain   = 1.762e-10;  // source per V/s of rising VOUT, A s/V
+  real rise_th     = 6.731e+05;  // dead zone, V/s
+  real rise_tau    = 3.183e-08;  // each of two lags, s
+  real rise_max    = 0.0001996;  // limit, A
 
   // line rejection at 1 kHz
   real psr_1k_db   = 86.04;      // dB
