@@ -7,7 +7,8 @@ VSUP vin vsup 0
 VREF vref 0 0.5
 RENB enb 0 20k
 
-XDUT vsup 0 vref enb tail unit b2 b3 bc bias
+XDUT vsup 0 vref enb tail unit b2 b3 bc bl bias
+XLL bl bl 0 0 sg13_hv_nmos w=1u l=8u ng=1
 
 * LOADS
 XLT ltail ltail vin vin sg13_hv_pmos w=2u l=4u ng=1

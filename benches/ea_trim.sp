@@ -6,13 +6,14 @@ ea_trim: error amplifier with its bias and gain2 load, trim span in a servo loop
 VIN vin 0 {vdd}
 VREFS vrefs 0 0.5
 RREF vrefs vref 10k
-XBIAS vin 0 vref enb itail iunit ib2 ib3 ibc bias
+XBIAS vin 0 vref enb itail iunit ib2 ib3 ibc ibl bias
 XEA vin 0 vref fb vout v1 vd itail iunit t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb cal calb v1rst v1rstb v1holdb ea
 XG2 vin 0 v1 v2 gain2
 RG2 vin v2 100k
 RB2 vin ib2 10k
 RB3 vin ib3 10k
 RBC vin ibc 10k
+RBL vin ibl 10k
 VOUT vout 0 1.2
 
 * bench servo: FB is moved until V1 sits on VD, the balance point that gain2 holds in regulation

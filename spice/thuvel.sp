@@ -6,7 +6,7 @@
 
 * REGULATION LOOP
 XCORE VIN VSS VOUT FB FB REFI VREF V1 VD T0 T1 T2 T3 T4 T0B T1B T2B T3B T4B
-+ HALF HALFB CAL CALB V1RST V1RSTB V1HOLDB PASSOFF PASSON ENB IBIASC ldo_core
++ HALF HALFB CAL CALB V1RST V1RSTB V1HOLDB PASSOFF PASSON ENB IBIASC IUNIT LL ldo_core
 
 * SOFT-START AND CALIBRATION
 XSS VIN VSS VREF REFI SSGND SSFREE SSBYP softstart
