@@ -6,12 +6,7 @@ VDDD vddd 0 pwl(0 0 2u {vddd})
 VREFS vrefs 0 pwl(0 0 2u 0.5)
 RREF vrefs vref 10k
 * EN at VDDD level with a 5 ns edge, both EN and CLK through 1k
-* 1 MHz clock, a rail-to-rail sine rising through VDDD/2 at 0.5 us as the square clock did.
-* CLK feeds only the controller's input bridge, which switches at its thresholds, so the
-* sine clocks the controller as a square wave does without two breakpoints at every edge
-* (one enable run at tt, alone on the machine: 67 s against 96 s; Design failures, CI time)
-VCLK clks 0 sin({vddd/2} {vddd/2} 1meg 0.25u 0 -90)
-RCLK clks clk 1k
+.include $ROOT/benches/clock.inc
 VEN ens 0 pwl(0 0 10u 0 10.005u {vddd})
 REN ens en 1k
 XDUT vin 0 vout vddd vref clk en ready tr0 tr1 tr2 tr3 tr4 thuvel

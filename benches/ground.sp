@@ -5,9 +5,7 @@ VIN vin 0 pwl(0 0 2u {vdd})
 VDDD vddd 0 pwl(0 0 2u {vddd})
 VREFS vrefs 0 pwl(0 0 2u 0.5)
 RREF vrefs vref 10k
-* 1 MHz rail-to-rail sine clock, as in the enable bench, which says why
-VCLK clks 0 sin({vddd/2} {vddd/2} 1meg 0.25u 0 -90)
-RCLK clks clk 1k
+.include $ROOT/benches/clock.inc
 VEN ens 0 pwl(0 0 10u 0 10.005u {vddd})
 REN ens en 1k
 VSENSE vss 0 0

@@ -6,12 +6,12 @@ supgood_tb: VIN, VDDD and VREF trips, supply current, ramps
 * Quasi-static: VIN rises to vdd in 1 ms and falls to 0.8 V from 1.2 to 2.2 ms.
 VINA vina 0 pwl(0 0 1m {vtop} 1.2m {vtop} 2.2m 0.8)
 VDDA vdda 0 {vddd}
-XA vina vdda 0 vref rstba supgood
+XA vina vdda 0 vref rstba tapok_a bp_a supgood
 
 * VDDD SWEEP
 VINB vinb 0 {vdd}
 VDDB vddb 0 pwl(0 0 1m {vddd} 1.2m {vddd} 2.2m 0.3)
-XB vinb vddb 0 vref rstbb supgood
+XB vinb vddb 0 vref rstbb tapok_b bp_b supgood
 
 * VREF SWEEP
 * VREF rises to 0.5 V in 1 ms through the bandgap's 10 k. This instance's supplies give the current figures.
@@ -19,17 +19,17 @@ VINC vinc 0 {vdd}
 VDDC vddc 0 {vddd}
 VRC vrcin 0 pwl(0 0 1m 0.5)
 RRC vrcin vrefc 10k
-XC vinc vddc 0 vrefc rstbc supgood
+XC vinc vddc 0 vrefc rstbc tapok_c bp_c supgood
 
 * RAMPS OF 100 US AND 10 MS
 VINF vinf 0 pwl(0 0 100u {vtop})
-XF vinf vdda 0 vref rstbf supgood
+XF vinf vdda 0 vref rstbf tapok_f bp_f supgood
 VIND vind 0 pwl(0 0 10m {vtop})
-XD vind vdda 0 vref rstbd supgood
+XD vind vdda 0 vref rstbd tapok_d bp_d supgood
 
 * VIN ABSENT
 VINE vine 0 0
-XE vine vdda 0 vref rstbe supgood
+XE vine vdda 0 vref rstbe tapok_e bp_e supgood
 
 * REFERENCE
 VBG bg 0 0.5

@@ -1,11 +1,13 @@
 * VIN, VDDD and VREF monitor with hysteresis
-.subckt supgood VIN VDDD VSS VREF RSTB
+.subckt supgood VIN VDDD VSS VREF RSTB TAPOK BP
 
 * VIN DIVIDER
 * 100 k units of rppd w=0.5u l=192u. TAPV = VIN/3.3 while RSTB is low and VIN/2.44 once it is high,
-* so VIN trips near 1.65 V rising and 1.22 V falling.
+* so VIN trips near 1.65 V rising and 1.22 V falling. TAPOK = VIN/3.3 while RSTB is high, for the
+* supply flag of the recalibration, which trips at the monitor's rising trip.
 XRV1 VIN TAPV VSS rppd w=0.5u l=4416u b=0           ; 23 units
-XRV2 TAPV NV VSS rppd w=0.5u l=1920u b=0            ; 10 units
+XRV2A TAPV TAPOK VSS rppd w=0.5u l=806.4u b=0       ; 4.2 units
+XRV2B TAPOK NV VSS rppd w=0.5u l=1113.6u b=0        ; 5.8 units
 XRV3 NV VSS VSS rppd w=0.5u l=1152u b=0             ; 6 units, shorted while RSTB is low
 XSV NV GB VSS VSS sg13_hv_nmos w=1u l=0.45u
 
@@ -71,6 +73,7 @@ XCO4 O4 VSS cap_cmim w=5e-6 l=5e-6
 
 * WIRE LOADS
 CTV TAPV VSS 5f
+CTOK TAPOK VSS 5f
 CTD TAPD VSS 5f
 CTR TAPR VSS 5f
 CVR VREF VSS 10f

@@ -6,18 +6,21 @@
 
 * REGULATION LOOP
 XCORE VIN VSS VOUT FB FB REFI VREF V1 VD T0 T1 T2 T3 T4 T0B T1B T2B T3B T4B
-+ HALF HALFB CAL CALB V1RST V1RSTB V1HOLDB PASSOFF PASSON ENB IBIASC IUNIT LL ldo_core
++ HALF HALFB CAL CALB V1RST V1RSTB V1HOLDB PASSOFF PASSON ENB IBIASC IUNIT LLH ldo_core
 
 * SOFT-START AND CALIBRATION
 XSS VIN VSS VREF REFI SSGND SSFREE SSBYP softstart
 XCMP VIN VSS V1 VD STROBE CMPH CALB IBIASC comp
 
-* SUPPLY MONITOR
-XSG VIN VDDD VSS VREF RSTBH supgood
+* SUPPLY MONITOR AND FLAG
+XSG VIN VDDD VSS VREF RSTBH TAPOK BPSG supgood
+XVOK VIN VSS VREF TAPOK BPSG VINOKH vinok
 
 * DOWN SHIFTERS
 XDNR VIN VDDD VSS RSTBH RSTBD lshift_dn
 XDNC VIN VDDD VSS CMPH CMPD lshift_dn
+XDNL VIN VDDD VSS LLH LLD lshift_dn
+XDNV VIN VDDD VSS VINOKH VINOKD lshift_dn
 
 * SEQUENCER
 XCTRL VDDD VSS CLK EN RSTBD CMPD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 HALFD CALD V1RSTD

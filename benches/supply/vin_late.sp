@@ -4,40 +4,10 @@ VIN vin 0 pwl(0 0 20u 0 120u {vdd})
 VDDD vddd 0 pwl(0 0 2u {vddd})
 VREFS vrefs 0 pwl(0 0 2u 0.5)
 RREF vrefs vref 10k
-* 1 MHz rail-to-rail sine clock, as in the enable bench, which says why
-VCLK clks 0 sin({vddd/2} {vddd/2} 1meg 0.25u 0 -90)
-RCLK clks clk 1k
+.include $ROOT/benches/clock.inc
 VEN ens 0 pwl(0 0 5u 0 5.005u {vddd})
 REN ens en 1k
 XDUT vin 0 vout vddd vref clk en ready tr0 tr1 tr2 tr3 tr4 thuvel
 BLOAD vout 0 I=1m*tanh(max(v(vout),0)/0.05)
-.control
-set num_threads=1
-* KLU and a looser reltol keep the whole-circuit run near a minute; the start is a power-on from zero
-option method=gear reltol=1e-3 klu
-save v(vout) v(vref) v(ready) v(vin) v(xdut.enb)
-tran 50n 320u 0 100n uic
-* VREF must not move while the controller is off, and must never be shorted
-meas tran tbias when v(xdut.enb)=0.5 fall=last
-* the window closes 1 us before the bias turns on, when Css starts to draw from VREF
-let toff = tbias-1u
-meas tran vref_max max v(vref) from=5u to=$&toff
-meas tran vref_min min v(vref) from=5u to=$&toff
-meas tran vref_low min v(vref) from=5u to=320u
-meas tran vout_max max v(vout) from=0 to=320u
-meas tran vfinal avg v(vout) from=310u to=320u
-meas tran tready when v(ready)=0.6 rise=1
-meas tran vin_at_ready find v(vin) at=$&tready
-meas tran vout_at_ready find v(vout) at=$&tready
-let vref_dev = max(vref_max-0.5, 0.5-vref_min)*1000
-let tready_us = tready*1e6
-echo "vref_dev_mv = $&vref_dev"
-echo "vref_lowest_v = $&vref_low"
-echo "vout_max_v = $&vout_max"
-echo "vout_final_v = $&vfinal"
-echo "ready_us = $&tready_us"
-echo "vout_at_ready_v = $&vout_at_ready"
-let ready_error = 100*abs(vout_at_ready - vfinal)/vfinal
-echo "ready_error_pct = $&ready_error"
-.endc
+.include $ROOT/benches/supply/order.inc
 .end

@@ -3,10 +3,10 @@ supgood: trip points of the supply monitor on slow ramps of VIN and of VDDD
 VIN vin 0 pwl(0 0 1m 3.3 2m 0)
 VDDD vddd 0 1.2
 VREF vref 0 0.5
-XSG vin vddd 0 vref rstb supgood
+XSG vin vddd 0 vref rstb tapok bp supgood
 VIN2 vin2 0 2.5
 VDDD2 vddd2 0 pwl(0 0 1m 1.32 2m 0)
-XSG2 vin2 vddd2 0 vref rstb2 supgood
+XSG2 vin2 vddd2 0 vref rstb2 tapok2 bp2 supgood
 .control
 set num_threads=1
 save v(vin) v(rstb) v(vddd2) v(rstb2)
