@@ -1,5 +1,6 @@
 ctrl_tb: controller co-simulation, enable sequence and trim search
 .include $ROOT/spice/ctrl_cosim.sp
+.model ctrl_logic d_cosim simulation="$ROOT/build/ctrl/thuvel_ctrl_cosim.so" delay=1n
 
 * Comparator stand-in for a raw offset of 5.3 LSB, so the search must end at code 21.
 .param offset_lsb=5.3
@@ -13,6 +14,12 @@ REN en_source en 10k
 VRSTB rstb_source 0 {vddd}
 RRSTB rstb_source rstb 10k
 
+* LIGHT-LOAD AND SUPPLY FLAGS HIGH, RESIDUAL COMPARATOR LOW
+VFLAGS flags_source 0 {vddd}
+RLL flags_source ll 10k
+RVINOK flags_source vinok 10k
+RRCOMP rcomp 0 20k
+
 * COMPARATOR STAND-IN
 * OUT is high while the code under trial is below the offset plus the zero shift.
 BCOMP comp_source 0 V={vddd} * ((v(trim4) > {0.5*vddd} ? 16 : 0) + (v(trim3) > {0.5*vddd} ? 8 : 0)
@@ -20,8 +27,8 @@ BCOMP comp_source 0 V={vddd} * ((v(trim4) > {0.5*vddd} ? 16 : 0) + (v(trim3) > {
 + + (v(trim0) > {0.5*vddd} ? 1 : 0) < {offset_lsb + 16} ? 1 : 0)
 RCOMP comp_source comp 20k
 
-XCTRL vddd 0 clk en rstb comp trim0 trim1 trim2 trim3 trim4 half cal v1rst v1hold strobe
-+ ssfree ssbyp passon biason ready ctrl_cosim
+XCTRL vddd 0 clk en rstb comp ll vinok rcomp trim0 trim1 trim2 trim3 trim4 half cal v1rst v1hold
++ strobe ssfree ssbyp passon biason ready rcen raz rup rwide ctrl_cosim
 
 * LEVEL SHIFTER LOADS
 CTRIM0 trim0 0 5f
@@ -39,9 +46,13 @@ CSSBYP ssbyp 0 5f
 CPASSON passon 0 5f
 CBIASON biason 0 5f
 CREADY ready 0 5f
+CRCEN rcen 0 5f
+CRAZ raz 0 5f
+CRUP rup 0 5f
+CRWIDE rwide 0 5f
 
 .save v(vddd) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(half) v(cal) v(v1rst) v(v1hold)
-+ v(strobe) v(ssfree) v(ssbyp) v(passon) v(biason) v(ready)
++ v(strobe) v(ssfree) v(ssbyp) v(passon) v(biason) v(ready) v(rcen) v(raz) v(rup) v(rwide)
 
 .control
 set num_threads=1
@@ -72,6 +83,7 @@ let high_count = (v(trim0) gt threshold) + (v(trim1) gt threshold) + (v(trim2) g
 + + (v(cal) gt threshold) + (v(v1rst) gt threshold) + (v(v1hold) gt threshold)
 + + (v(strobe) gt threshold) + (v(ssfree) gt threshold) + (v(ssbyp) gt threshold)
 + + (v(passon) gt threshold) + (v(biason) gt threshold) + (v(ready) gt threshold)
++ + (v(rcen) gt threshold) + (v(raz) gt threshold) + (v(rup) gt threshold) + (v(rwide) gt threshold)
 meas tran outputs_high_off find high_count at=166u
 
 let bias_us = bias_t * 1e6

@@ -93,5 +93,11 @@ echo "residual_cold_mv = $residual_cold"
 echo "residual_hot_mv = $residual_hot"
 echo "drift_cold_to_hot_mv = $drift_cold"
 echo "drift_hot_to_cold_mv = $drift_hot"
+
+* the temperature's own share, without the rounding residual that both ends share
+let shift = $drift_cold - $residual_cold
+echo "shift_cold_to_hot_mv = $&shift"
+let shift = $drift_hot - $residual_hot
+echo "shift_hot_to_cold_mv = $&shift"
 .endc
 .end

@@ -5,7 +5,7 @@ VIN vin 0 pwl(0 0 2u {vdd})
 VDDD vddd 0 pwl(0 0 2u {vddd})
 VREFS vrefs 0 pwl(0 0 2u 0.5)
 RREF vrefs vref 10k
-.include $ROOT/benches/clock.inc
+.include $ROOT/benches/ctrl.inc
 VEN ens 0 pwl(0 0 10u 0 10.005u {vddd})
 REN ens en 1k
 VSENSE vss 0 0

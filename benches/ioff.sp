@@ -5,7 +5,7 @@ VIN vin 0 pwl(0 0 2u {vdd})
 VDDD vddd 0 pwl(0 0 2u {vddd})
 VREFS vrefs 0 pwl(0 0 2u 0.5)
 RREF vrefs vref 10k
-.include $ROOT/benches/clock.inc
+.include $ROOT/benches/ctrl.inc
 VEN ens 0 0
 REN ens en 1k
 XDUT vin 0 vout vddd vref clk en ready tr0 tr1 tr2 tr3 tr4 thuvel

@@ -19,18 +19,21 @@ set_load 0.01 [all_outputs]   ;# level shifter input, 10 fF
 set outside [at_mean_arrival clk]
 set budget 500
 
-# comp settles in the clock before its strobe edge
-set_input_delay {*}$outside -max $budget [get_ports comp]
-set_input_delay {*}$outside -min 0 [get_ports comp]
+# comp and rcomp settle in the clock before their strobe edge
+set strobed [get_ports {comp rcomp}]
+set_input_delay {*}$outside -max $budget $strobed
+set_input_delay {*}$outside -min 0 $strobed
 
 # level shifters into the analog switches
 set_output_delay {*}$outside -max $budget [all_outputs]
 set_output_delay {*}$outside -min 0 [all_outputs]
 
 # ASYNCHRONOUS INPUTS
-# en and rstb are asynchronous to clk and land on two-stage synchronisers, so
-# they keep a bound on their wire and logic delay and no hold check.
-set asynchronous [get_ports {en rstb}]
+# en, rstb, ll and vinok are asynchronous to clk and land on two-stage
+# synchronisers, so they keep a bound on their wire and logic delay and no hold
+# check. ll and vinok also clear the sticky flag latch directly, and the same
+# bound holds on that path's recovery check.
+set asynchronous [get_ports {en rstb ll vinok}]
 set_input_delay 0 -clock clk $asynchronous
 set_max_delay 20 -ignore_clock_latency -from $asynchronous
 set_false_path -hold -from $asynchronous

@@ -12,6 +12,9 @@ XCORE VIN VSS VOUT FB FB REFI VREF V1 VD T0 T1 T2 T3 T4 T0B T1B T2B T3B T4B
 XSS VIN VSS VREF REFI SSGND SSFREE SSBYP softstart
 XCMP VIN VSS V1 VD STROBE CMPH CALB IBIASC comp
 
+* RECALIBRATION IN RUN
+XRC VIN VSS FB REFI IUNIT IBIASC RAZ RUP RWIDE STROBE RCMPH RCENB rcomp
+
 * SUPPLY MONITOR AND FLAG
 XSG VIN VDDD VSS VREF RSTBH TAPOK BPSG supgood
 XVOK VIN VSS VREF TAPOK BPSG VINOKH vinok
@@ -21,10 +24,11 @@ XDNR VIN VDDD VSS RSTBH RSTBD lshift_dn
 XDNC VIN VDDD VSS CMPH CMPD lshift_dn
 XDNL VIN VDDD VSS LLH LLD lshift_dn
 XDNV VIN VDDD VSS VINOKH VINOKD lshift_dn
+XDNQ VIN VDDD VSS RCMPH RCMPD lshift_dn
 
 * SEQUENCER
-XCTRL VDDD VSS CLK EN RSTBD CMPD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 HALFD CALD V1RSTD
-+ V1HOLDD STROBED SSFREED SSBYPD PASSOND BIASOND READY ctrl_cosim
+XCTRL VDDD VSS CLK EN RSTBD CMPD LLD VINOKD RCMPD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 HALFD CALD
++ V1RSTD V1HOLDD STROBED SSFREED SSBYPD PASSOND BIASOND READY RCEND RAZD RUPD RWIDED ctrl_cosim
 
 * UP SHIFTERS
 XUP0 VDDD VIN VSS RSTBH TRIM0 T0 T0B lshift_up
@@ -41,6 +45,10 @@ XUPF VDDD VIN VSS RSTBH SSFREED SSFREE SSGND lshift_up
 XUPB VDDD VIN VSS RSTBH SSBYPD SSBYP SSBYPB lshift_up
 XUPP VDDD VIN VSS RSTBH PASSOND PASSON PASSOFF lshift_up
 XUPE VDDD VIN VSS RSTBH BIASOND BIASON ENB lshift_up
+XUPRC VDDD VIN VSS RSTBH RCEND RCEN RCENB lshift_up
+XUPAZ VDDD VIN VSS RSTBH RAZD RAZ RAZB lshift_up
+XUPUP VDDD VIN VSS RSTBH RUPD RUP RUPB lshift_up
+XUPWD VDDD VIN VSS RSTBH RWIDED RWIDE RWIDEB lshift_up
 
 * WIRE LOADS
 CWREFI REFI VSS 20f

@@ -5,7 +5,7 @@ VIN vin 0 pwl(0 0 2u {vdd})
 VDDD vddd 0 pwl(0 0 20u 0 70u {vddd})
 VREFS vrefs 0 pwl(0 0 2u 0.5)
 RREF vrefs vref 10k
-.include $ROOT/benches/clock.inc
+.include $ROOT/benches/ctrl.inc
 * EN tied to VDDD
 VEN ens vddd 0
 REN ens en 1k

@@ -4,12 +4,46 @@
 package reset_modes;
   typedef enum int { RUNNING, STOPPED_LOW, STOPPED_HIGH, CLOCK_UNKNOWN } clock_mode_t;
   typedef enum int { EN_LOW, EN_HIGH, EN_UNKNOWN, EN_TOGGLING, EN_FAST } en_mode_t;
-  typedef enum int { COMP_UNKNOWN, COMP_TOGGLING, COMP_STROBED } comp_mode_t;
+  typedef enum int { COMP_UNKNOWN, COMP_TOGGLING, COMP_STROBED, COMP_STROBED_HIGH } comp_mode_t;
   typedef enum int { RSTB_UNKNOWN, RSTB_HIGH, RSTB_LOW } rstb_mode_t;
+  typedef enum int { FLAG_HIGH, FLAG_UNKNOWN, FLAG_TOGGLING, FLAG_FAST } flag_mode_t;
 endpackage
 
-// One scenario: its own controller, clock and inputs from time zero, and a watch over the 15
-// output bits from the first fall of RSTB to WINDOW clocks after its last release.
+// A flag from the analog side. FLAG_TOGGLING holds each level for up to 90 us, several steps
+// long. FLAG_FAST drops the flag for 10 ps to 1 us every 1 to 21 us, so many falls land
+// between two clock edges inside a step.
+module flag_source
+  import reset_modes::*;
+#(
+  parameter flag_mode_t MODE = FLAG_HIGH,
+  parameter int         SEED = 1
+) (
+  output logic flag
+);
+
+  int seed = SEED;
+
+  initial begin
+    flag = MODE == FLAG_UNKNOWN ? 1'bx : 1'b1;
+    if (MODE == FLAG_TOGGLING)
+      forever begin
+        #($unsigned($random(seed)) % 90000 + 151);
+        flag = ~flag;
+      end
+    if (MODE == FLAG_FAST)
+      forever begin
+        #($unsigned($random(seed)) % 20000 + 1000);
+        flag = 1'b0;
+        #(($unsigned($random(seed)) % 100000 + 1) / 100.0);
+        flag = 1'b1;
+      end
+  end
+
+endmodule
+
+// One scenario: its own controller, clock and inputs from time zero, and a watch over the 19
+// output bits from the first fall of RSTB to WINDOW clocks after its last release. The
+// controller steps every 40 clocks in RUN, so a scenario that reaches RUN sees steps.
 module reset_case
   import reset_modes::*;
 #(
@@ -18,6 +52,9 @@ module reset_case
   parameter real         CLOCK_START = 0.0,     // ns, for a clock that is not running
   parameter en_mode_t    EN_MODE     = EN_LOW,
   parameter comp_mode_t  COMP_MODE   = COMP_UNKNOWN,
+  parameter comp_mode_t  RCOMP_MODE  = COMP_STROBED,
+  parameter flag_mode_t  LL_MODE     = FLAG_HIGH,
+  parameter flag_mode_t  VINOK_MODE  = FLAG_HIGH,
   parameter rstb_mode_t  RSTB_START  = RSTB_UNKNOWN,
   parameter real         ASSERT      = 1000.0,  // ns, first fall of RSTB
   parameter real         WIDTH       = 1000.0,  // ns, RSTB low
@@ -30,11 +67,12 @@ module reset_case
   output bit done
 );
 
-  logic       clk, en, rstb, comp;
+  logic       clk, en, rstb, comp, ll, vinok, rcomp;
   logic [4:0] trim;
   logic       half, cal, v1rst, v1hold, strobe, ssfree, ssbyp, passon, biason, ready;
+  logic       rcen, raz, rup, rwide;
 
-  thuvel_ctrl dut (.*);
+  thuvel_ctrl #(.RECAL_PERIOD(40)) dut (.*);
 
   int seed = SEED;
 
@@ -97,6 +135,36 @@ module reset_case
       comp = 1'bx;
     end
 
+  // RCOMP
+  // The same modes as COMP, strobed in CAL and in the tracking steps alike. An RCOMP unknown
+  // through a strobe leaves the code unknown, as COMP does in CAL, so COMP_UNKNOWN is given
+  // only where no step can complete. COMP_STROBED_HIGH reads high at every strobe, so each
+  // completed step moves the code.
+  initial begin
+    rcomp = RCOMP_MODE == COMP_TOGGLING ? 1'b0 : 1'bx;
+    if (RCOMP_MODE == COMP_TOGGLING)
+      forever begin
+        #($unsigned($random(seed)) % 3000 + 71);
+        rcomp = ~rcomp;
+      end
+  end
+
+  always @(posedge strobe)
+    if (RCOMP_MODE == COMP_STROBED || RCOMP_MODE == COMP_STROBED_HIGH) begin
+      #100;
+      rcomp = RCOMP_MODE == COMP_STROBED_HIGH ? 1'b1 : $random(seed);
+    end
+
+  always @(negedge strobe)
+    if (RCOMP_MODE == COMP_STROBED || RCOMP_MODE == COMP_STROBED_HIGH) begin
+      #10;
+      rcomp = 1'bx;
+    end
+
+  // LL AND VINOK
+  flag_source #(.MODE(LL_MODE), .SEED(SEED + 100)) ll_source (ll);
+  flag_source #(.MODE(VINOK_MODE), .SEED(SEED + 200)) vinok_source (vinok);
+
   // RSTB
   real watch_end;
 
@@ -116,15 +184,16 @@ module reset_case
   end
 
   // WATCH
-  logic [14:0] outputs;
-  logic [14:0] unknown = '0;
+  logic [18:0] outputs;
+  logic [18:0] unknown = '0;
   bit          watching = 1'b0;
 
-  assign outputs = {trim, half, cal, v1rst, v1hold, strobe, ssfree, ssbyp, passon, biason, ready};
+  assign outputs = {trim, half, cal, v1rst, v1hold, strobe, ssfree, ssbyp, passon, biason, ready,
+                    rcen, raz, rup, rwide};
 
   function automatic void look();
     if (watching)
-      for (int i = 0; i < 15; i++)
+      for (int i = 0; i < 19; i++)
         if ($isunknown(outputs[i])) unknown[i] = 1'b1;
   endfunction
 
@@ -152,7 +221,7 @@ endmodule
 module reset_tb;
   import reset_modes::*;
 
-  localparam int SCENARIOS = 24;
+  localparam int SCENARIOS = 42;
 
   int unknown_bits[SCENARIOS];
   bit done[SCENARIOS];
@@ -254,6 +323,100 @@ module reset_tb;
                .COMP_MODE(COMP_STROBED), .RSTB_START(RSTB_HIGH), .ASSERT(1800.0),
                .WIDTH(1000.0), .WINDOW(600), .SEED(23))
     s23 (unknown_bits[23], done[23]);
+
+  // RSTB falling in a tracking step of the first RUN, which starts at 180.5 us
+  reset_case #(.NAME("step_rstb_in_autozero"), .EN_MODE(EN_HIGH), .COMP_MODE(COMP_STROBED),
+               .RCOMP_MODE(COMP_STROBED_HIGH),
+               .RSTB_START(RSTB_LOW), .ASSERT(0.0), .WIDTH(1000.0), .PULSES(2),
+               .SPACING(182000.0), .WINDOW(260))
+    s24 (unknown_bits[24], done[24]);
+  reset_case #(.NAME("step_rstb_in_strobe"), .EN_MODE(EN_HIGH), .COMP_MODE(COMP_STROBED),
+               .RCOMP_MODE(COMP_STROBED_HIGH),
+               .RSTB_START(RSTB_LOW), .ASSERT(0.0), .WIDTH(1000.0), .PULSES(2),
+               .SPACING(185000.0), .WINDOW(260))
+    s25 (unknown_bits[25], done[25]);
+  reset_case #(.NAME("step_rstb_at_sample_edge"), .EN_MODE(EN_HIGH), .COMP_MODE(COMP_STROBED),
+               .RCOMP_MODE(COMP_STROBED_HIGH),
+               .RSTB_START(RSTB_LOW), .ASSERT(0.0), .WIDTH(1000.0), .PULSES(2),
+               .SPACING(185500.0), .WINDOW(260))
+    s26 (unknown_bits[26], done[26]);
+  reset_case #(.NAME("step_rstb_in_wait"), .EN_MODE(EN_HIGH), .COMP_MODE(COMP_STROBED),
+               .RCOMP_MODE(COMP_STROBED_HIGH),
+               .RSTB_START(RSTB_LOW), .ASSERT(0.0), .WIDTH(1000.0), .PULSES(2),
+               .SPACING(214000.0), .WINDOW(260))
+    s27 (unknown_bits[27], done[27]);
+  reset_case #(.NAME("step_rstb_in_update_clock"), .EN_MODE(EN_HIGH), .COMP_MODE(COMP_STROBED),
+               .RCOMP_MODE(COMP_STROBED_HIGH),
+               .RSTB_START(RSTB_LOW), .ASSERT(0.0), .WIDTH(1000.0), .PULSES(2),
+               .SPACING(217000.0), .WINDOW(260))
+    s28 (unknown_bits[28], done[28]);
+  reset_case #(.NAME("step_rstb_at_update_edge"), .EN_MODE(EN_HIGH), .COMP_MODE(COMP_STROBED),
+               .RCOMP_MODE(COMP_STROBED_HIGH),
+               .RSTB_START(RSTB_LOW), .ASSERT(0.0), .WIDTH(1000.0), .PULSES(2),
+               .SPACING(217500.0), .WINDOW(260))
+    s29 (unknown_bits[29], done[29]);
+
+  // LL, VINOK and RCOMP unknown, RCOMP outside each strobe's valid window
+  reset_case #(.NAME("ll_unknown"), .EN_MODE(EN_HIGH), .COMP_MODE(COMP_STROBED),
+               .LL_MODE(FLAG_UNKNOWN), .RSTB_START(RSTB_LOW), .ASSERT(0.0), .WIDTH(1000.0),
+               .WINDOW(300))
+    s30 (unknown_bits[30], done[30]);
+  reset_case #(.NAME("vinok_unknown"), .EN_MODE(EN_HIGH), .COMP_MODE(COMP_STROBED),
+               .VINOK_MODE(FLAG_UNKNOWN), .RSTB_START(RSTB_LOW), .ASSERT(0.0), .WIDTH(1000.0),
+               .WINDOW(300))
+    s31 (unknown_bits[31], done[31]);
+  reset_case #(.NAME("flags_unknown_rstb_late"), .EN_MODE(EN_HIGH), .COMP_MODE(COMP_TOGGLING),
+               .RCOMP_MODE(COMP_UNKNOWN), .LL_MODE(FLAG_UNKNOWN), .VINOK_MODE(FLAG_UNKNOWN),
+               .RSTB_START(RSTB_UNKNOWN), .ASSERT(10300.0), .WIDTH(700.0), .WINDOW(300))
+    s32 (unknown_bits[32], done[32]);
+  reset_case #(.NAME("rcomp_unknown_off_strobe"), .EN_MODE(EN_HIGH), .COMP_MODE(COMP_STROBED),
+               .RCOMP_MODE(COMP_STROBED), .RSTB_START(RSTB_LOW), .ASSERT(0.0), .WIDTH(1000.0),
+               .WINDOW(600), .SEED(33))
+    s33 (unknown_bits[33], done[33]);
+
+  // LL, VINOK and RCOMP toggling
+  reset_case #(.NAME("ll_toggling"), .EN_MODE(EN_HIGH), .COMP_MODE(COMP_STROBED),
+               .RCOMP_MODE(COMP_STROBED_HIGH),
+               .LL_MODE(FLAG_TOGGLING), .RSTB_START(RSTB_LOW), .ASSERT(0.0), .WIDTH(1000.0),
+               .WINDOW(500), .SEED(34))
+    s34 (unknown_bits[34], done[34]);
+  reset_case #(.NAME("vinok_toggling"), .EN_MODE(EN_HIGH), .COMP_MODE(COMP_STROBED),
+               .RCOMP_MODE(COMP_STROBED_HIGH),
+               .VINOK_MODE(FLAG_TOGGLING), .RSTB_START(RSTB_LOW), .ASSERT(0.0), .WIDTH(1000.0),
+               .WINDOW(500), .SEED(35))
+    s35 (unknown_bits[35], done[35]);
+  reset_case #(.NAME("ll_fast"), .EN_MODE(EN_HIGH), .COMP_MODE(COMP_STROBED),
+               .RCOMP_MODE(COMP_STROBED_HIGH),
+               .LL_MODE(FLAG_FAST), .RSTB_START(RSTB_LOW), .ASSERT(0.0), .WIDTH(1000.0),
+               .WINDOW(500), .SEED(36))
+    s36 (unknown_bits[36], done[36]);
+  reset_case #(.NAME("vinok_fast"), .EN_MODE(EN_HIGH), .COMP_MODE(COMP_STROBED),
+               .RCOMP_MODE(COMP_STROBED_HIGH),
+               .VINOK_MODE(FLAG_FAST), .RSTB_START(RSTB_LOW), .ASSERT(0.0), .WIDTH(1000.0),
+               .WINDOW(500), .SEED(37))
+    s37 (unknown_bits[37], done[37]);
+  reset_case #(.NAME("rcomp_toggling"), .EN_MODE(EN_HIGH), .COMP_MODE(COMP_STROBED),
+               .RCOMP_MODE(COMP_TOGGLING), .RSTB_START(RSTB_LOW), .ASSERT(0.0), .WIDTH(1000.0),
+               .WINDOW(300), .SEED(38))
+    s38 (unknown_bits[38], done[38]);
+
+  // RSTB pulsed in RUN, EN high: a RUN is entered 139.5 us after each release and its first
+  // step starts 40 us later
+  reset_case #(.NAME("run_pulses_in_steps"), .EN_MODE(EN_HIGH), .COMP_MODE(COMP_STROBED),
+               .RCOMP_MODE(COMP_STROBED_HIGH),
+               .RSTB_START(RSTB_LOW), .ASSERT(0.0), .WIDTH(1000.0), .PULSES(4),
+               .SPACING(195300.0), .WINDOW(260), .SEED(39))
+    s39 (unknown_bits[39], done[39]);
+  reset_case #(.NAME("run_pulses_at_step_start"), .EN_MODE(EN_HIGH),
+               .COMP_MODE(COMP_STROBED),
+               .RCOMP_MODE(COMP_STROBED_HIGH), .RSTB_START(RSTB_LOW), .ASSERT(0.0), .WIDTH(1000.0),
+               .PULSES(3), .SPACING(178900.0), .WINDOW(260), .SEED(40))
+    s40 (unknown_bits[40], done[40]);
+  reset_case #(.NAME("run_glitches_in_steps"), .EN_MODE(EN_HIGH), .COMP_MODE(COMP_STROBED),
+               .RCOMP_MODE(COMP_STROBED_HIGH),
+               .RSTB_START(RSTB_LOW), .ASSERT(0.0), .WIDTH(0.01), .PULSES(3),
+               .SPACING(188200.0), .WINDOW(260), .SEED(41))
+    s41 (unknown_bits[41], done[41]);
 
   // RESULT
   initial begin

@@ -23,5 +23,5 @@ if {$scenarios != $expected || $unknown != $sum} {
     stop "$scenarios of $expected scenarios reported, $sum unknown bits against a total of $unknown"
 }
 
-puts "scenarios: $scenarios, each watching 15 output bits"
+puts "scenarios: $scenarios, each watching 19 output bits"
 puts "unknown_outputs = $unknown"

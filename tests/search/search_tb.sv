@@ -16,8 +16,12 @@ module search_tb;
   logic       en = 1'b0;
   logic       rstb = 1'b1;
   logic       comp = 1'b0;
+  logic       ll = 1'b1;
+  logic       vinok = 1'b1;
+  logic       rcomp = 1'b0;
   logic [4:0] trim;
   logic       half, cal, v1rst, v1hold, strobe, ssfree, ssbyp, passon, biason, ready;
+  logic       rcen, raz, rup, rwide;
   logic [9:0] controls;
 
   thuvel_ctrl dut (.*);
