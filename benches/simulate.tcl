@@ -57,7 +57,11 @@ proc run_deck {name body {whole 0}} {
 }
 
 proc simulate {name body wanted {whole 0}} {
-    set text [run_deck $name $body $whole]
+    return [read_figures $name [run_deck $name $body $whole] $wanted]
+}
+
+# Returns the wanted figures of a deck's log, each from a line "name = number".
+proc read_figures {name text wanted} {
     set figures {}
     foreach key $wanted {
         if {![regexp -line "^$key\\s*=\\s*(\\S+)\\s*\$" $text -> value] || ![string is double -strict $value]} {

@@ -1,5 +1,6 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 set work [file join $root build flow]
+source [file join $root flow reports.tcl]
 
 proc fail {message} {
   puts stderr "flow: $message"
@@ -43,21 +44,12 @@ set reports $work/reports/ihp-sg13g2/$design/$variant
 set logs $work/logs/ihp-sg13g2/$design/$variant
 
 # ROUTING VIOLATIONS
-# The router writes its report even when it is empty, and its log ends with
-# the count, so both must agree.
-set drc [regexp -all -line {^\s*violation type:} [read_text $reports/5_route_drc.rpt]]
-set counts [regexp -all -inline -line {Number of violations = (\d+)} [read_text $logs/5_2_route.log]]
-if {![llength $counts]} { fail "no violation count in 5_2_route.log" }
-if {[lindex $counts end] != $drc} {
-  fail "5_route_drc.rpt lists $drc violations, 5_2_route.log counts [lindex $counts end]"
-}
-
-# The antenna report lists only the nets that break the rule, so the count is
-# taken from the check's summary line, the last one in the router's log.
+# drt_antennas.log is only checked for, because it lists only the nets that break the rule.
+set drc_report [read_text $reports/5_route_drc.rpt]
+set route_log [read_text $logs/5_2_route.log]
+if {[catch {drc_violations $drc_report $route_log} drc]} { fail $drc }
 read_text $reports/drt_antennas.log
-set found [regexp -all -inline {ANT-0002\] Found (\d+) net violations} [read_text $logs/5_2_route.log]]
-if {![llength $found]} { fail "no antenna check in 5_2_route.log" }
-set antenna [lindex $found end]
+if {[catch {antenna_violations $route_log} antenna]} { fail $antenna }
 
 # TIMING
 # Each library is loaded alone on the routed netlist and its extracted
@@ -93,17 +85,11 @@ dict for {corner library} $libraries {
   puts $channel $output
   close $channel
   if {$failed} { fail "OpenSTA failed at $corner, see build/flow/timing_$corner.log" }
-  foreach check {setup hold} {
-    if {![regexp -line "^worst $check (\\S+)$" $output -> slack] || ![string is double -strict $slack]
-        || abs($slack) > 1e6} {
-      fail "no $check slack at $corner"
-    }
-    lappend $check $slack
-  }
+  if {[catch {worst_slacks $output $corner} slacks]} { fail $slacks }
+  lappend setup [lindex $slacks 0]
+  lappend hold [lindex $slacks 1]
   puts [format "%s: setup slack %.4f ns, hold slack %.4f ns" $corner [lindex $setup end] [lindex $hold end]]
 }
 
 # FIGURES
-puts "route_violations = [expr {$drc + $antenna}]"
-puts [format "setup_slack_ns = %.4f" [tcl::mathfunc::min {*}$setup]]
-puts [format "hold_slack_ns = %.4f" [tcl::mathfunc::min {*}$hold]]
+puts [join [flow_figures $drc $antenna $setup $hold] \n]

@@ -3,10 +3,11 @@ calibration step: input transconductance and DAC step of the error amplifier at 
 * SUPPLY AND BIAS
 VIN vin 0 {vdd}
 VREF vref 0 0.5
-XBIAS vin 0 vref 0 itail iunit ib2 ib3 ibc bias
+XBIAS vin 0 vref 0 itail iunit ib2 ib3 ibc ibl bias
 XL2 ib2 ib2 0 0 sg13_hv_nmos w=2u l=2u
 XL3 ib3 ib3 0 0 sg13_hv_nmos w=2u l=2u
 XLC ibc ibc 0 0 sg13_hv_nmos w=2u l=2u
+XLL ibl ibl 0 0 sg13_hv_nmos w=1u l=8u
 
 * AMPLIFIER IN RUN
 * CAL low puts FB on the input gate; V1 is held at VD, so the current that the amplifier gives
