@@ -41,6 +41,16 @@ let t50 = tdip+50n
 meas tran vg_50 find v(xc.vg) at=$&t50
 let dvg = (vg_dip-vg_50)*1000
 echo "vg_move_50ns_mv = $&dvg"
+
+* release, from the mean over the last 2 us before it: the peak, and the lowest point after the peak
+meas tran vrel avg v(vout) from=16u to=18u
+meas tran vpeak max v(vout) from=18u to=32u
+meas tran tpeak max_at v(vout) from=18u to=32u
+meas tran vlow min v(vout) from=$&tpeak to=32u
+let release_over = (vpeak-vrel)*1000
+let release_dip = (vrel-vlow)*1000
+echo "release_overshoot_mv = $&release_over"
+echo "release_dip_mv = $&release_dip"
 wrdata ls.txt v(vout) v(xc.vg)
 .endc
 .end

@@ -34,106 +34,13 @@ proc table {path} {
     return $found
 }
 
-# MAIN PATH
-# G(s) = g0 (1 + s/wz) / ((1 + s/w1)(1 + s/w2)), fitted on the complex log of the measured one
-proc path {g0 f1 fz f2 f} {
-    set num [list 1.0 [expr {$f / $fz}]]
-    set den [cmul [list 1.0 [expr {$f / $f1}]] [list 1.0 [expr {$f / $f2}]]]
-    set value [cdiv $num $den]
-    list [expr {$g0 * [lindex $value 0]}] [expr {$g0 * [lindex $value 1]}]
-}
-
-proc path_cost {g0 points x} {
-    lassign $x l1 lz l2
-    set sum 0.0
-    foreach {f measured} $points {
-        set ratio [cdiv [path $g0 [expr {10 ** $l1}] [expr {10 ** $lz}] [expr {10 ** $l2}] $f] $measured]
-        set sum [expr {$sum + log([cabs $ratio]) ** 2 + [carg $ratio] ** 2}]
-    }
-    return $sum
-}
-
-# DETECTORS
-# VOUT of the gate deck, from its operating point: a parabola of 5 ns pieces from 200 ns, held
-# after 80 ns, or a step in 150 ns, held
-proc drive {shape t} {
-    lassign $shape kind value
-    if {$kind eq "hold"} {
-        return [expr {$value * min(max($t - 200e-9, 0.0), 150e-9) / 150e-9}]
-    }
-    if {$kind eq "slow"} {
-        return [expr {-0.15 * min(max($t - 200e-9, 0.0), $value) / $value}]
-    }
-    set acc $value
-    set x [expr {min(max($t - 200e-9, 0.0), 80e-9)}]
-    set k [expr {int($x / 5e-9)}]
-    if {$k >= 16} { return [expr {-0.5 * $acc * 6400e-18}] }
-    set a [expr {-0.5 * $acc * ($k * 5e-9) ** 2}]
-    set b [expr {-0.5 * $acc * (($k + 1) * 5e-9) ** 2}]
-    expr {$a + ($b - $a) * ($x - $k * 5e-9) / 5e-9}
-}
-
-# The gate node alone, as the model integrates it (two lags on the slope, a dead zone, a
-# limit), with VOUT driven and the main path following it. Returns VG less its operating
-# point at the sample times.
-proc gate_response {p shape times} {
-    global pi
-    set dt 0.2e-9
-    set steps [expr {int(([lindex $times end] - 200e-9) / $dt) + 1}]
-    set y1 0.0; set y2 0.0; set dvg 0.0; set slope 0.0; set vo 0.0
-    set a1 [expr {1.0 - exp(-2 * $pi * [dict get $p f_p1] * $dt)}]
-    set a2 [expr {1.0 - exp(-2 * $pi * [dict get $p f_p2] * $dt)}]
-    set kz [expr {1.0 / (2 * $pi * [dict get $p f_z] * $dt)}]
-    set fd [expr {1.0 - exp(-$dt / [dict get $p fall_tau])}]
-    set rd [expr {1.0 - exp(-$dt / [dict get $p rise_tau])}]
-    foreach key {fall_gain fall_th fall_max rise_gain rise_th rise_max} { set $key [dict get $p $key] }
-    set fall1 0.0; set fall2 0.0; set rise1 0.0; set rise2 0.0
-    set sink [dict get $p i_sink]; set source [expr {-[dict get $p i_source]}]
-    set g [dict get $p g_loop]; set cvg [dict get $p c_vg]; set cm [dict get $p c_miller]
-    set gvg [dict get $p g_vg]; set ceiling [dict get $p vsg_op]
-    set out {}
-    set next 0
-    for {set k 0} {$k <= $steps} {incr k} {
-        set t [expr {200e-9 + $k * $dt}]
-        while {$next < [llength $times] && [lindex $times $next] <= $t + 1e-13} {
-            lappend out $dvg
-            incr next
-        }
-        set last $y1
-        set y1 [expr {min(max($y1 + ($g * (-$vo) - $y1) * $a1, $source), $sink)}]
-        set y2 [expr {min(max($y2 + ($y1 + ($y1 - $last) * $kz - $y2) * $a2, $source), $sink)}]
-        set fall1 [expr {$fall1 + (-$slope - $fall1) * $fd}]
-        set fall2 [expr {$fall2 + ($fall1 - $fall2) * $fd}]
-        set rise1 [expr {$rise1 + ($slope - $rise1) * $rd}]
-        set rise2 [expr {$rise2 + ($rise1 - $rise2) * $rd}]
-        set sinking [expr {min(max($fall_gain * ($fall2 - $fall_th), 0.0), $fall_max)}]
-        set sourcing [expr {min(max($rise_gain * ($rise2 - $rise_th), 0.0), $rise_max)}]
-        set igate [expr {$y2 + $sinking - $sourcing + $gvg * $dvg}]
-        set new [drive $shape [expr {$t + $dt}]]
-        set step [expr {$new - $vo}]
-        # VG stops at VIN
-        set dvg [expr {min($dvg + ($cm * $step - $igate * $dt) / $cvg, $ceiling)}]
-        set vo $new
-        set slope [expr {$step / $dt}]
-    }
-    return $out
-}
-
-# squared error of VG over the runs, with the named parameters set from x (log10 unless "th")
-proc gate_cost {p names measured x} {
-    foreach name $names value $x {
-        if {[string match *_th $name]} {
-            if {$value < 0} { return 1e9 }
-            dict set p $name [expr {$value * 1e6}]
-        } else {
-            dict set p $name [expr {10 ** $value}]
-        }
-    }
-    set sum 0.0
-    foreach {shape times values} $measured {
-        foreach m [gate_response $p $shape $times] v $values { set sum [expr {$sum + ($m - $v) ** 2}] }
-    }
-    return $sum
+# time spent in each phase, ms
+set phase_ms {}
+set mark [clock milliseconds]
+proc lap {phase} {
+    global phase_ms mark
+    dict incr phase_ms $phase [expr {[clock milliseconds] - $mark}]
+    set mark [clock milliseconds]
 }
 
 if {[catch {
@@ -159,18 +66,28 @@ if {[catch {
 
     # LOOP
     set loop [simulate loop_ac [deck loop_ac] {vg_op vout_op beta c_vg g_vg c_vout c_miller}]
+    lap blocks
     dict set p beta [dict get $loop beta]
-    dict set p c_vg [dict get $loop c_vg]
     dict set p g_vg [dict get $loop g_vg]
     dict set p c_vout [dict get $loop c_vout]
     dict set p c_miller [expr {abs([dict get $loop c_miller])}]
+    # gate capacitance at 100 uA, 1, 5, 20 and 50 mA, against the pass device's VSG at each load
+    set c_vg [dict get $loop c_vg]
+    set gate [list [list 100e-6 $c_vg] {*}[rows [slurp [file join $work loop_ac.log]] gate 2]]
+    set k 0
+    foreach row $gate load {100e-6 1e-3 5e-3 20e-3 50e-3} index {0 3 5 8 14} {
+        if {$row eq "" || abs([lindex $row 0] / $load - 1) > 1e-6} { error "loop_ac gave no gate capacitance at $load A" }
+        dict set p [format gate_vsg_%02d $k] [dict get $p [format pass_vsg_%02d $index]]
+        dict set p [format gate_c_%02d $k] [lindex $row 1]
+        incr k
+    }
     # current into VG against VOUT, less the Miller capacitor's own share
     set points {}
     foreach row [table [file join $work gate_vout_ac.txt]] {
         lassign $row f re - im
         if {$f > 8e6} break
         set w [expr {2 * $pi * $f}]
-        set total [cmul [list $re $im] [list [dict get $p g_vg] [expr {$w * [dict get $p c_vg]}]]]
+        set total [cmul [list $re $im] [list [dict get $p g_vg] [expr {$w * $c_vg}]]]
         lappend points $f [list [lindex $total 0] [expr {[lindex $total 1] - $w * [dict get $p c_miller]}]]
     }
     set g0 [cabs [lindex $points 1]]
@@ -183,62 +100,84 @@ if {[catch {
     set path_fit_error [expr {sqrt($residue / ([llength $points] / 2))}]
 
     # GATE
-    # The slew limits come first, from the held step; the detectors are then fitted on the
-    # parabolas and the slow fall with the limits in place.
+    # The slew limits come first, from the held steps; the detectors are then fitted with the
+    # limits in place, the fall detector from 100 uA and the rise detector from 50 mA, where a
+    # load step and its release begin.
+    lap fits
     set text [run_deck gate_tran [deck gate_tran]]
-    dict set p vsg_op [expr {$vdd - [dict get $loop vg_op]}]
+    lap blocks
     foreach side {fall rise} { foreach key {gain th tau max} { dict set p ${side}_$key 0.0 } }
     dict set p fall_tau 1e-8
     dict set p rise_tau 1e-8
-    set runs {fall {} rise {} sink {} source {}}
-    foreach tag {ramp slow hold} {
+    dict set p rise_tau_in 1e-8
+    # runs as lists of shape, VSG at rest, sample times and VG less its value at rest
+    set records {}
+    foreach tag {ramp slow hold lift climb} {
         foreach row [rows $text $tag 3] {
             lassign $row value t vg
             switch $tag {
                 ramp { set run [expr {$value > 0 ? "fall" : "rise"}] }
                 slow { set run fall }
                 hold { set run [expr {$value < 0 ? "sink" : "source"}] }
+                default { set run rise }
             }
-            set shape [list [expr {$tag eq "ramp" ? "parabola" : $tag}] $value]
-            dict lappend runs $run [list $shape $t [expr {$vg - [dict get $loop vg_op]}]]
+            dict lappend records $run [list [list [expr {$tag eq "ramp" ? "parabola" : $tag}] $value] $t $vg]
         }
     }
+    set runs {}
     foreach run {fall rise sink source} {
+        if {![dict exists $records $run]} { error "gate_tran gave no $run runs" }
         set measured {}
-        foreach shape [lsort -unique [lmap row [dict get $runs $run] {lindex $row 0}]] {
-            set rows [lsearch -all -inline -index 0 [dict get $runs $run] $shape]
-            lappend measured $shape [lmap row $rows {lindex $row 1}] [lmap row $rows {lindex $row 2}]
+        foreach shape [lsort -unique [lmap row [dict get $records $run] {lindex $row 0}]] {
+            set rows [lsearch -all -inline -index 0 [dict get $records $run] $shape]
+            set times [lmap row $rows {lindex $row 1}]
+            if {[lindex $times 0] != 200e-9} { error "gate_tran: the $shape run does not start at its rest" }
+            set rest [lindex $rows 0 2]
+            lappend measured $shape [expr {$vdd - $rest}] $times [lmap row $rows {expr {[lindex $row 2] - $rest}}]
         }
-        if {[llength $measured] == 0} { error "gate_tran gave no $run runs" }
         dict set runs $run $measured
     }
 
-    # the slew limits from VG's slope late in the held step, where the detectors are idle
-    foreach limit {sink source} {
-        lassign [dict get $runs $limit] shape times values
+    # The slew limits from VG's slope late in the held steps, where the detectors are idle. The
+    # source is read before VG nears VIN.
+    foreach limit {sink source} end {1.7e-6 1.3e-6} {
+        lassign [dict get $runs $limit] shape vsg0 times values
         set early [lsearch -exact $times 900e-9]
-        set late [lsearch -exact $times 1.7e-6]
+        set late [lsearch -exact $times $end]
         if {$early < 0 || $late < 0} { error "gate_tran gave no held $limit samples" }
-        set slope [expr {([lindex $values $late] - [lindex $values $early]) / 8e-7}]
+        set slope [expr {([lindex $values $late] - [lindex $values $early]) / ($end - 900e-9)}]
         # the driver's conductance to VIN takes its share of the limit, as in the model
-        set vsg [expr {[dict get $p vsg_op] - ([lindex $values $late] + [lindex $values $early]) / 2}]
+        set vsg [expr {$vsg0 - ([lindex $values $late] + [lindex $values $early]) / 2}]
         set share [expr {[dict get $p g_vg] * $vsg}]
-        dict set p i_$limit [expr {abs($slope) * [dict get $p c_vg] + ($limit eq "sink" ? $share : -$share)}]
+        set capacitance [gate_capacitance [gate_table $p] $vsg]
+        dict set p i_$limit [expr {abs($slope) * $capacitance + ($limit eq "sink" ? $share : -$share)}]
     }
 
-    # the fall detector's dead zone is the slope at its onset; the rest is fitted
-    set onset [rows $text onset 1]
-    dict set p fall_th [lindex $onset 0 0]
-    foreach side {fall rise} keys {{gain tau max} {gain th tau max}} start {{-9.2 -7.2 -3.9} {-9.2 1.5 -7.9 -4.1}} \
-        steps {{0.3 0.3 0.2} {0.3 0.3 0.3 0.2}} {
-        set names [lmap key $keys {string cat ${side}_ $key}]
-        lassign [nelder_mead [list gate_cost $p $names [dict get $runs $side]] $start $steps 150] best residue
-        foreach name $names value $best {
-            dict set p $name [expr {[string match *_th $name] ? $value * 1e6 : 10 ** $value}]
+    # Each detector's dead zone is its input at the onset that the gate deck found, under an
+    # output whose slope grows by 0.1 V/us each us; the gain, the lags and the limit are fitted.
+    # A detector that never turned on in that run gets the run's top slope as its dead zone.
+    set notes {}
+    foreach side {fall rise} node {DX DH} keys {{gain tau max} {gain tau_in tau max}} \
+        start {{-9.2 -7.2 -3.9} {-9.2 -6.3 -8.0 -4.0}} steps {{0.3 0.3 0.2} {0.3 0.3 0.3 0.2}} {
+        set found [rows $text ${side}_onset 2]
+        if {[llength $found] != 1} { error "gate_tran gave [llength $found] $side onsets" }
+        lassign [lindex $found 0] turned time
+        set onset [list 0.1e12 $time]
+        if {!$turned} {
+            lappend notes [format "the %s detector did not turn on in its onset run (%s never reached its\
+                level up to %.3f V/us), so its dead zone is set at that slope" $side $node \
+                [expr {0.1e12 * ($time - 200e-9) * 1e-6}]]
         }
-        set ${side}_fit_mv [expr {sqrt($residue / ([llength [concat {*}[lmap {a b c} [dict get $runs $side] {set c}]]])) * 1e3}]
+        set names [lmap key $keys {string cat ${side}_ $key}]
+        lassign [nelder_mead [list gate_cost $p $side $onset $names [dict get $runs $side]] \
+            $start $steps 150] best residue
+        foreach name $names value $best { dict set p $name [expr {10 ** $value}] }
+        dict set p ${side}_th [dead_zone $p $side $onset]
+        set count [llength [concat {*}[lmap {shape vsg0 times values} [dict get $runs $side] {set values}]]]
+        set ${side}_fit_mv [expr {sqrt($residue / $count) * 1e3}]
+        set ${side}_onset_found $turned
     }
-    dict unset p vsg_op
+    lap fits
 
     # DAC
     set dac [simulate dac [deck dac] {zero_v code16_v code31_v code0_v}]
@@ -267,6 +206,7 @@ if {[catch {
     set handle [open [file join $work thuvel_model.params] w]
     dict for {key value} $p { puts $handle [format "%s %.6e" $key $value] }
     close $handle
+    lap blocks
 
     # MODEL ON THE LOAD STEP
     set build [file join $work loadstep_tb]
@@ -276,23 +216,36 @@ if {[catch {
     set log [file join $work loadstep_model.log]
     if {[catch {exec vvp -n $build >& $log}]} { error "the model failed on the load step, see $log" }
     set text [slurp $log]
-    if {![regexp -line {^model_undershoot_mv = (\S+)$} $text -> model_undershoot]} {
-        error "the model printed no undershoot, see $log"
+    set model {}
+    foreach key {undershoot_mv release_overshoot_mv release_dip_mv} {
+        if {![regexp -line "^model_$key = (\\S+)\$" $text -> value] || ![string is double -strict $value]} {
+            error "the model printed no $key, see $log"
+        }
+        dict set model $key $value
     }
+    lap model
 
     # TRANSISTORS ON THE LOAD STEP
-    set transistors [simulate loadstep [slurp $root/benches/loadstep.sp] {undershoot_mv}]
-    set undershoot [dict get $transistors undershoot_mv]
+    set transistors [simulate loadstep [slurp $root/benches/loadstep.sp] {undershoot_mv release_overshoot_mv release_dip_mv}]
+    lap transistors
 } message]} {
     puts stderr "model: $message"
     puts stderr $::errorInfo
     exit 1
 }
 
+foreach note $notes { puts "note: $note" }
 dict for {key value} $p { puts [format "param_%s = %.6g" $key $value] }
 puts [format "path_fit_error = %.3f" $path_fit_error]
 puts [format "fall_fit_mv = %.2f" $fall_fit_mv]
 puts [format "rise_fit_mv = %.2f" $rise_fit_mv]
-puts [format "transistor_undershoot_mv = %.2f" $undershoot]
-puts [format "model_undershoot_mv = %.2f" $model_undershoot]
-puts [format "undershoot_error_pct = %.2f" [expr {abs($model_undershoot - $undershoot) / $undershoot * 100}]]
+puts [format "fall_onset_found = %d" $fall_onset_found]
+puts [format "rise_onset_found = %d" $rise_onset_found]
+foreach {figure key} {undershoot undershoot_mv overshoot release_overshoot_mv dip release_dip_mv} {
+    set measured [dict get $transistors $key]
+    set modelled [dict get $model $key]
+    puts [format "transistor_%s = %.2f" $key $measured]
+    puts [format "model_%s = %.2f" $key $modelled]
+    puts [format "%s_error_pct = %.2f" $figure [expr {abs($modelled - $measured) / $measured * 100}]]
+}
+dict for {phase elapsed} $phase_ms { puts [format "%s_time_s = %.1f" $phase [expr {$elapsed / 1000.0}]] }

@@ -26,7 +26,8 @@ module loadstep_tb #(
   // 100 uA to 50 mA and back with 1 us edges, from 5 us after START as in the transistor bench
   localparam real START = 170e3;  // ns
   real t, v0_sum = 0.0, vmin = 10.0;
-  integer v0_count = 0, wave, n = 0;
+  real v1_sum = 0.0, vpeak = 0.0, vlow = 10.0;  // release: VOUT before it, its peak, the lowest after the peak
+  integer v0_count = 0, v1_count = 0, wave, n = 0;
 
   // a coarse step through the enable sequence, a fine one from 5 us before the step
   initial begin
@@ -50,6 +51,16 @@ module loadstep_tb #(
         v0_count = v0_count + 1;
       end
       if (t >= 5e-6 && vout < vmin) vmin = vout;
+      if (t >= 16e-6 && t < 18e-6) begin
+        v1_sum = v1_sum + vout;
+        v1_count = v1_count + 1;
+      end
+      if (t >= 18e-6) begin
+        if (vout > vpeak) begin
+          vpeak = vout;
+          vlow = vout;
+        end else if (vout < vlow) vlow = vout;
+      end
       if (n % 10 == 0) $fdisplay(wave, "%.4e %.6f %.6f", t, vout, vin - dut.vsg);
       n = n + 1;
     end
@@ -58,6 +69,8 @@ module loadstep_tb #(
     $display("model_v0 = %.6f", v0_sum / v0_count);
     $display("model_vmin = %.6f", vmin);
     $display("model_undershoot_mv = %.3f", (v0_sum / v0_count - vmin) * 1e3);
+    $display("model_release_overshoot_mv = %.3f", (vpeak - v1_sum / v1_count) * 1e3);
+    $display("model_release_dip_mv = %.3f", (v1_sum / v1_count - vlow) * 1e3);
     $finish;
   end
 

@@ -3,7 +3,8 @@
 
 module thuvel_model #(
   parameter        PARAMS = "",  // parameter file of name value lines, from the model bench
-  parameter real   STEP   = 0.25 // integration step, ns
+  parameter real   STEP   = 0.25, // integration step, ns
+  parameter int    RECAL_PERIOD = 65536  // controller's clocks between tracking steps
 ) (
   input  real        vin,
   input  real        vddd,
@@ -25,10 +26,10 @@ module thuvel_model #(
   real vin_off     = 1.158;      // VIN trip, falling, V
   real vddd_on     = 0.8123;     // VDDD trip, rising, V
   real vddd_off    = 0.7093;     // VDDD trip, falling, V
-  real t_bias      = 4.544e-07;  // bias start after BIASON, s
-  real iq_run      = 5.88e-05;   // VIN current less the load in RUN, A
-  real iq_cal      = 5.88e-05;   // VIN current in BIAS and CAL, A
-  real i_off       = 1.275e-06;  // VIN current with EN low, A
+  real t_bias      = 4.819e-07;  // bias start after BIASON, s
+  real iq_run      = 5.907e-05;  // VIN current less the load in RUN, A
+  real iq_cal      = 5.907e-05;  // VIN current in BIAS and CAL, A
+  real i_off       = 1.337e-06;  // VIN current with EN low, A
 
   // trim DAC and comparator
   real lsb         = 0.001102;   // one code step, referred to the input, V
@@ -57,31 +58,53 @@ module thuvel_model #(
   real pass_dibl   = 0.005152;   // VSG worth one volt of VSD, drain-induced barrier lowering
   real pass_vsd    = 1.3;        // VSD at which the saturation current was taken, V
 
-  // gate node
-  real c_vg        = 2.565e-11;  // VG to ground with VOUT held, F
+  // gate node: the capacitance from VG to ground with VOUT held grows with the pass device's VSG
+  localparam int GATE_POINTS = 5;
+  real gate_vsg [GATE_POINTS] = '{0.4904, 0.5909, 0.6921, 0.8367, 0.9921};  // at 0.1, 1, 5, 20, 50 mA, V
+  real gate_c [GATE_POINTS]   = '{25.65e-12, 27.95e-12, 30.25e-12, 31.34e-12, 31.54e-12};  // F
   real c_miller    = 1.694e-11;  // the part of it that goes to VOUT, F
   real g_vg        = 7.549e-07;  // driver output conductance to VIN, S
 
   // main path: VOUT error to current into VG, one zero and two poles
   real g_loop      = 0.01064;    // DC transconductance, A/V
   real f_p1        = 1067;       // Hz
-  real f_z         = 2.019e+05;  // Hz
-  real f_p2        = 1.318e+07;  // Hz
-  real i_sink      = 6.214e-06;  // gate slew limit, falling, A
-  real i_source    = 8.018e-06;  // gate slew limit, rising, A
+  real f_z         = 2.020e+05;  // Hz
+  real f_p2        = 1.316e+07;  // Hz
+  real i_sink      = 7.428e-06;  // gate slew limit, falling, A
+  real i_source    = 1.630e-05;  // gate slew limit, rising, A
 
   // class-B detectors: current into VG against the output's slope
-  real fall_gain   = 1.077e-10;  // sink per V/s of falling VOUT, A s/V
-  real fall_th     = 1.347e+05;  // dead zone, V/s
-  real fall_tau    = 3.900e-08;  // each of two lags, s
-  real fall_max    = 0.0001359;  // limit, A
-  real rise_gain   = 1.762e-10;  // source per V/s of rising VOUT, A s/V
-  real rise_th     = 6.731e+05;  // dead zone, V/s
-  real rise_tau    = 3.183e-08;  // each of two lags, s
-  real rise_max    = 0.0001996;  // limit, A
+  // The rise detector's input node follows the output's level for about a microsecond, so its
+  // input lag comes out near 1 us and its output lag near 10 ns.
+  real fall_gain   = 1.175e-10;  // sink per V/s of falling VOUT, A s/V
+  real fall_th     = 1.202e+05;  // dead zone, V/s
+  real fall_tau    = 3.619e-08;  // each of two lags, s
+  real fall_max    = 0.0002279;  // limit, A
+  real rise_gain   = 1.123e-09;  // source per V/s of rising VOUT, A s/V
+  real rise_th     = 2.339e+04;  // dead zone, V/s
+  real rise_tau_in = 1.219e-06;  // input lag, s
+  real rise_tau    = 8.038e-09;  // output lag, s
+  real rise_max    = 0.0001474;  // limit, A
+
+  // light-load flag, supply flag and residual comparator of the tracking steps
+  real ll_rise      = 2.93e-3;   // pass current at which LL falls, A
+  real ll_fall      = 1.84e-3;   // pass current at which LL rises again, A
+  real ll_delay     = 2.4e-7;    // delay of either edge at the controller, s
+  real vinok_on     = 1.69;      // VIN at which VINOK rises, V
+  real vinok_off    = 1.60;      // VIN at which VINOK falls, V
+  real rcomp_window = 0.55e-3;   // threshold at +-0.5 LSB, V
+  real rcomp_wide   = 1.65e-3;   // threshold at +-1.5 LSB, V
+  real rcomp_offset = 0.0;       // error left after auto-zero, referred to REFI - FB, V
+  real rcomp_noise  = 0.0;       // rms noise of one decision, V
+  real rcomp_vin_min = 1.45;     // VIN below which the comparator decides by its own imbalance, V
+
+  // errors of the five DAC cells and of the half cell, in LSB; a testbench may set them
+  real dac_error [5] = '{0.0, 0.0, 0.0, 0.0, 0.0};
+  real half_error   = 0.0;
+  integer noise_seed = 1;
 
   // line rejection at 1 kHz
-  real psr_1k_db   = 86.04;      // dB
+  real psr_1k_db   = 86.13;      // dB
   real vin_nom     = 2.5;        // V
 
   // raw input offset of the error amplifier, V; a testbench may set it before EN rises
@@ -133,7 +156,16 @@ module thuvel_model #(
           "pass_ron":    pass_ron    = value;
           "pass_dibl":   pass_dibl   = value;
           "pass_vsd":    pass_vsd    = value;
-          "c_vg":        c_vg        = value;
+          "gate_vsg_00": gate_vsg[0] = value;
+          "gate_vsg_01": gate_vsg[1] = value;
+          "gate_vsg_02": gate_vsg[2] = value;
+          "gate_vsg_03": gate_vsg[3] = value;
+          "gate_vsg_04": gate_vsg[4] = value;
+          "gate_c_00":   gate_c[0]   = value;
+          "gate_c_01":   gate_c[1]   = value;
+          "gate_c_02":   gate_c[2]   = value;
+          "gate_c_03":   gate_c[3]   = value;
+          "gate_c_04":   gate_c[4]   = value;
           "c_miller":    c_miller    = value;
           "g_vg":        g_vg        = value;
           "g_loop":      g_loop      = value;
@@ -149,7 +181,18 @@ module thuvel_model #(
           "rise_gain":   rise_gain   = value;
           "rise_th":     rise_th     = value;
           "rise_tau":    rise_tau    = value;
+          "rise_tau_in": rise_tau_in = value;
           "rise_max":    rise_max    = value;
+          "ll_rise":       ll_rise       = value;
+          "ll_fall":       ll_fall       = value;
+          "ll_delay":      ll_delay      = value;
+          "vinok_on":      vinok_on      = value;
+          "vinok_off":     vinok_off     = value;
+          "rcomp_window":  rcomp_window  = value;
+          "rcomp_wide":    rcomp_wide    = value;
+          "rcomp_offset":  rcomp_offset  = value;
+          "rcomp_noise":   rcomp_noise   = value;
+          "rcomp_vin_min": rcomp_vin_min = value;
           "psr_1k_db":   psr_1k_db   = value;
           "vin_nom":     vin_nom     = value;
           "offset":      offset      = value;
@@ -192,15 +235,19 @@ module thuvel_model #(
   assign rstb = vin_good && vddd_good;
 
   // CONTROLLER
-  logic       comp = 1'b0;
+  logic       comp = 1'b0, ll = 1'b1, vinok = 1'b0, rcomp = 1'b0;
   logic [4:0] code;
   logic       half, cal, v1rst, v1hold, strobe, ssfree, ssbyp, passon, biason, ready_int;
+  logic       rcen, raz, rup, rwide;
 
-  thuvel_ctrl u_ctrl (
+  thuvel_ctrl #(.RECAL_PERIOD(RECAL_PERIOD)) u_ctrl (
     .clk    (clk),
     .en     (en),
     .rstb   (rstb),
     .comp   (comp),
+    .ll     (ll),
+    .vinok  (vinok),
+    .rcomp  (rcomp),
     .trim   (code),
     .half   (half),
     .cal    (cal),
@@ -211,7 +258,11 @@ module thuvel_model #(
     .ssbyp  (ssbyp),
     .passon (passon),
     .biason (biason),
-    .ready  (ready_int)
+    .ready  (ready_int),
+    .rcen   (rcen),
+    .raz    (raz),
+    .rup    (rup),
+    .rwide  (rwide)
   );
 
   // logic outputs sit at ground without VDDD
@@ -219,9 +270,11 @@ module thuvel_model #(
   assign ready = vddd_good && ready_int;
 
   // the analog side sees the controller only through level shifters held off by RSTB
-  logic a_half, a_passon, a_biason, a_ssfree, a_ssbyp;
+  logic a_half, a_cal, a_passon, a_biason, a_ssfree, a_ssbyp, a_rcen;
 
   assign a_half   = rstb && half;
+  assign a_cal    = rstb && cal;
+  assign a_rcen   = rstb && rcen;
   assign a_passon = rstb && passon;
   assign a_biason = rstb && biason;
   assign a_ssfree = rstb && ssfree;
@@ -235,9 +288,14 @@ module thuvel_model #(
 
   // TRIM DAC
   // A higher code lowers V1, the half cell raises it; code 16 with the half cell on is
-  // zero shift, so in RUN code c shifts the input by (c - 15.5) LSB.
+  // zero shift, so in RUN code c shifts the input by (c - 15.5) LSB. Each cell may carry an
+  // error in LSB.
   function automatic real dac_shift(input logic [4:0] c, input logic h);
-    dac_shift = (real'(c) - 15.5) * lsb - (h ? half_cell : 0.0);
+    real cells;
+    cells = 0.0;
+    for (int k = 0; k < 5; k++)
+      if (c[k]) cells = cells + real'(1 << k) + dac_error[k];
+    dac_shift = (cells - 15.5) * lsb - (h ? half_cell + half_error * lsb : 0.0);
   endfunction
 
   real residual;  // VREF - V(FB) that the offset leaves in regulation, V
@@ -247,8 +305,8 @@ module thuvel_model #(
   // COMPARATOR
   // V1 ends above VD when the residual is positive; the decision is latched at STROBE.
   always @(posedge strobe or negedge bias_ok)
-    if (!bias_ok) comp <= 1'b0;
-    else          comp <= #10 (residual + comp_offset > 0.0);
+    if (!bias_ok || !a_cal) comp <= 1'b0;
+    else                    comp <= #10 (residual + comp_offset > 0.0);
 
   // ANALOG STATE
   real refi   = 0.0;  // soft-start output, V
@@ -263,11 +321,27 @@ module thuvel_model #(
   real vin_last;
   real ipass;         // pass current, A
   real iin;           // VIN current, A, for the chip's power budget
+  real ll_time = 0.0; // time the pass current has been beyond the flag's threshold, s
 
   initial begin
     vout     = 0.0;
     vin_last = 0.0;
   end
+
+  // RESIDUAL COMPARATOR
+  // It decides on REFI - FB at each strobe while powered and out of auto-zero. Below its supply
+  // minimum it has no tail current and reads its own imbalance, which is taken as high.
+  real threshold, decision_noise;
+
+  always @(posedge strobe or negedge a_rcen)
+    if (!a_rcen) begin
+      rcomp <= 1'b0;
+    end else if (!raz) begin
+      threshold = (rup ? 1.0 : -1.0) * (rwide ? rcomp_wide : rcomp_window);
+      decision_noise = rcomp_noise > 0.0 ? rcomp_noise * $dist_normal(noise_seed, 0, 1000) / 1000.0 : 0.0;
+      if (vin < rcomp_vin_min) rcomp <= #10 1'b1;
+      else rcomp <= #10 (refi - beta * vout + rcomp_offset + decision_noise > threshold);
+    end
 
   // pass device in saturation, and its triode limit near dropout
   // ln(I) is a cubic Hermite curve through the table against VSG, straight beyond its ends.
@@ -308,6 +382,15 @@ module thuvel_model #(
     clip = x < low ? low : (x > high ? high : x);
   endfunction
 
+  // gate capacitance at a VSG, straight between the table's points and flat beyond its ends
+  function automatic real gate_capacitance(input real source_gate);
+    int k;
+    k = 0;
+    while (k < GATE_POINTS - 2 && source_gate > gate_vsg[k + 1]) k = k + 1;
+    gate_capacitance = gate_c[k] + (gate_c[k + 1] - gate_c[k])
+                     * clip((source_gate - gate_vsg[k]) / (gate_vsg[k + 1] - gate_vsg[k]), 0.0, 1.0);
+  endfunction
+
   function automatic real settle(input real rate, input real dt);
     settle = 1.0 - $exp(-dt * rate);
   endfunction
@@ -318,10 +401,10 @@ module thuvel_model #(
   // Each lag's share of its gap in one step, and the line term's gain. The parameters are read
   // at time 0 and stay, so these change only with the step.
   real step_dt = 0.0;
-  real k_ss, k_p1, k_p2, k_fall, k_rise, line_gain;
+  real k_ss, k_p1, k_p2, k_fall, k_rise, k_rise_in, line_gain;
 
   always #(step_ns) begin : step
-    real dt, target, error, i_main, i_gate, i_out, c_total, det, dvin, dvout, dvg, y1_last;
+    real dt, target, error, i_main, i_gate, i_out, c_total, c_vg, det, dvin, dvout, dvg, y1_last;
     dt = step_ns * 1e-9;
     if (dt != step_dt) begin
       k_ss      = settle(1.0 / tau_ss, dt);
@@ -329,6 +412,7 @@ module thuvel_model #(
       k_p2      = settle(6.2831853 * f_p2, dt);
       k_fall    = settle(1.0 / fall_tau, dt);
       k_rise    = settle(1.0 / rise_tau, dt);
+      k_rise_in = settle(1.0 / rise_tau_in, dt);
       line_gain = $pow(10.0, -psr_1k_db / 20.0);
       step_dt   = dt;
     end
@@ -361,7 +445,7 @@ module thuvel_model #(
     // class-B detectors: the output's slope through two lags, a dead zone and a limit
     fall_lag1 = fall_lag1 + (-slope - fall_lag1) * k_fall;
     fall_lag2 = fall_lag2 + (fall_lag1 - fall_lag2) * k_fall;
-    rise_lag1 = rise_lag1 + (slope - rise_lag1) * k_rise;
+    rise_lag1 = rise_lag1 + (slope - rise_lag1) * k_rise_in;
     rise_lag2 = rise_lag2 + (rise_lag1 - rise_lag2) * k_rise;
     i_fall = clip(fall_gain * (fall_lag2 - fall_th), 0.0, fall_max);
     i_rise = clip(rise_gain * (rise_lag2 - rise_th), 0.0, rise_max);
@@ -387,6 +471,7 @@ module thuvel_model #(
     dvin = vin - vin_last;
     vin_last = vin;
     c_total = c_vout + c_ext;
+    c_vg = gate_capacitance(vsg);
     dvout = (i_out * dt * c_vg + c_miller * ((c_vg - c_miller) * dvin - i_gate * dt))
           / (c_total * c_vg - c_miller * c_miller);
     dvg = (c_miller * dvout + (c_vg - c_miller) * dvin - i_gate * dt) / c_vg;
@@ -401,6 +486,21 @@ module thuvel_model #(
     vout  = vout + dvout;
     vsg   = a_passon ? clip(vsg + dvin - dvg, 0.0, vin) : 0.0;
     slope = dvout / dt;
+
+    // light-load flag from the pass current, with its delay
+    if ((ll && ipass > ll_rise) || (!ll && ipass < ll_fall)) begin
+      ll_time = ll_time + dt;
+      if (ll_time >= ll_delay) begin
+        ll = !ll;
+        ll_time = 0.0;
+      end
+    end else begin
+      ll_time = 0.0;
+    end
+
+    // supply flag
+    if (vin > vinok_on) vinok = 1'b1;
+    else if (vin < vinok_off) vinok = 1'b0;
 
     // supply current
     if (!a_biason)     iin = i_off;

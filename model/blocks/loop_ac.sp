@@ -1,7 +1,7 @@
-loop: gate transfer from FB with VOUT held, and the capacitance at VG and at VOUT, 100 uA
+loop: gate transfer from FB with VOUT held, and the capacitance at VG and at VOUT, 100 uA to 50 mA
 .include $ROOT/benches/core_pins.inc
 .include $ROOT/model/blocks/core.inc
-.param b0=0 b1=0 b2=0 b3=0 b4=1 hb=0 cb=0
+.param b0=0 b1=0 b2=0 b3=0 b4=1 hb=0 cb=0 iop=100u
 VIN vin 0 {vdd}
 VREFS vrefs 0 0.5
 RREF vrefs vref 10k
@@ -14,7 +14,7 @@ VOH oh 0 dc 0
 CVGH vg vin 1e-18
 IVG vin vg dc 0 ac 0
 IVO 0 vout dc 0 ac 0
-BLOAD vout 0 I=100u*tanh(max(v(vout),0)/0.05)
+BLOAD vout 0 I={iop}*tanh(max(v(vout),0)/0.05)
 .control
 set num_threads=1
 option method=gear reltol=1e-4
@@ -62,5 +62,22 @@ alter VOH ac=1
 ac dec 20 10 1g
 let a = v(vg)/v(vout)
 wrdata gate_vout_ac.txt real(a) imag(a)
+
+* VG capacitance at heavier loads, where the pass device's channel adds to it
+foreach load 1e-3 5e-3 20e-3 50e-3
+  alterparam iop=$load
+  reset
+  alter CVGH c=1e-18
+  alter CFB c=1
+  alter LFB = 1G
+  alter COUTH c=1
+  alter VOH ac=0
+  alter VINJ ac=0
+  alter IVO ac=0
+  alter IVG ac=1
+  ac lin 1 1meg 1meg
+  let cg = imag(1/v(vg))/(2*pi*1meg)
+  echo "gate $load $&cg"
+end
 .endc
 .end
