@@ -194,6 +194,17 @@ if {[catch {
     set monitor [simulate supgood [deck supgood] {vin_on vin_off vddd_on vddd_off}]
     foreach key {vin_on vin_off vddd_on vddd_off} { dict set p $key [dict get $monitor $key] }
 
+    # LIGHT-LOAD AND SUPPLY FLAGS
+    # The flag benches themselves: the load ramp's thresholds and the delay of a step across them,
+    # and the supply flag's trips on a slow VIN ramp with the monitor released.
+    set flag [simulate llsense [slurp $root/benches/llsense_tb.sp] {rise_threshold_ma fall_threshold_ma delay_heavy_us}]
+    dict set p ll_rise [expr {[dict get $flag rise_threshold_ma] * 1e-3}]
+    dict set p ll_fall [expr {[dict get $flag fall_threshold_ma] * 1e-3}]
+    dict set p ll_delay [expr {[dict get $flag delay_heavy_us] * 1e-6}]
+    set supply_flag [simulate vinok [slurp $root/benches/vinok_tb.sp] {vin_rise_v vin_fall_v}]
+    dict set p vinok_on [dict get $supply_flag vin_rise_v]
+    dict set p vinok_off [dict get $supply_flag vin_fall_v]
+
     # LINE AND SUPPLY CURRENT
     dict set p psr_1k_db [dict get [simulate psr [deck psr] {psr_1k_db}] psr_1k_db]
     dict set p vin_nom $vdd
