@@ -8,7 +8,11 @@ cases 14 to 16. Cases 17 to 19 come from the work on the reference and the produ
 The changed driver and enable sequence were then given, with the requirements and the plan only,
 to one more reviewer, who worked the cases through by hand and in scratch simulations with the ea
 extracted (mismatch from the kit's mismatch libraries at fixed seeds). Its findings are cases 20 to
-23. Cases 24 and 25 come with the model and the logic bench. Each case below was fixed in the plan or the design, or says why not, and the last column names
+23. Cases 24 and 25 come with the model and the logic bench. After the release one more reviewer
+read the specification and the plan for the light-load recalibration and the drawn power path, with
+the built netlists for facts, and worked cases 26 to 33 by hand; a last reading of the two work
+orders added cases 34 to 38. Case 32 and the divider's own row of case 31 belong to the drawn power
+path, which is not built yet (``signoff/pending``). Each case below was fixed in the plan or the design, or says why not, and the last column names
 the run that covers it. Where that run still misses, the miss is listed in ``signoff/pending``.
 
 .. list-table::
@@ -242,3 +246,82 @@ the run that covers it. Where that run still misses, the miss is listed in ``sig
        fast_hot, it raises the load-step deviation to 388 to 422 mV against the 200 mV limit
        (383 to 417 mV in the CI run of a5531fb).
      - Fault ``buffer_mirror`` with ``fails = "spec:load_step"``.
+   * - 26
+     - The buffer slip of case 25 stopped the model bench, so no circuit fault moved a figure of the
+       model.
+     - serious
+     - An onset run that finds no onset sets the detector's dead zone at its top slope and says so,
+       so the bench finishes on any circuit. The model's own load-step undershoot is a row, and the
+       slip raises it to 424 to 484 mV (``signoff sim`` of the model bench on a patched copy).
+     - Row ``model_deviation`` (at most 200 mV, every corner) and fault ``buffer_mirror_model``.
+   * - 27
+     - At the load release the model rose 280 mV against the transistors' 140 mV at tt, and 430 mV
+       at fast_hot, and dipped 110 mV against 70 mV after it.
+     - serious
+     - The release path is fitted as the fall path is: gate capacitance against VSG, the rise
+       detector's own input lag, and the source limit read at 50 mA.
+     - Rows ``model_overshoot`` and ``model_dip`` (at most 15 %, every corner).
+   * - 28
+     - A tracking step whose dead band equals its step limit-cycles at a code boundary and leaves a
+       3 mV square wave at VOUT.
+     - serious
+     - Half-LSB steps in RUN with HALF as the inverted lowest bit, a window of +-0.5 LSB, and whole
+       steps only where all decisions also agree at +-1.5 LSB.
+     - Row ``logic_bench``: boundary sweeps in 0.01 LSB steps, 100 steps a point, with the carry's
+       mismatch and the comparator's noise, no reversal. Row ``recal_failures``: the controller's
+       own no-reversal sweep. Row ``recal_offset`` over 20 samples at every corner.
+   * - 29
+     - A load or line edge during the decisions moves the code by one event.
+     - serious
+     - Three rounds 10 us apart, all six decisions in agreement, and a sticky LL and VINOK latch read
+       after the last strobe.
+     - Rows ``recal_edges`` and ``recal_edges_steps`` (edges 0.5 to 4 us before strobes on the
+       whole regulator), ``recal_abort``; the logic bench's random edges over 200 steps (row
+       ``logic_bench``) and over 10,000 steps in ``make logic-long`` outside CI.
+   * - 30
+     - A sag of VIN to 1.35 V starves a PMOS-input comparator, whose decisions then walk the code.
+     - serious
+     - VINOK at the monitor's rising trip gates every step and never resets the controller.
+     - Rows ``vinok_fall``, ``vinok_sag`` and ``vinok_no_reset``; the logic bench's sag of 20
+       periods (row ``logic_bench``); the 1 s sag at the product period in ``make logic-long``; the
+       residual comparator's decisions at 1.35 and 1.45 V at slow_cold (``rcomp_tb``, printed).
+   * - 31
+     - No row judged VOUT under mismatch, and the divider's mismatch reaches it untrimmed.
+     - serious
+     - The divider budget is taken from the kit's mismatch at the drawn size.
+     - Row ``regulate_mismatch`` (enable, 20 samples, every corner). The divider's own ratio row comes
+       with the drawn divider, which is on the pending list.
+   * - 33
+     - The project's own measurement scripts had no tests.
+     - minor
+     - Their measurement logic moved into procs with short tests: known answers, both orders where
+       a worst or closer point is picked, and missing or garbled inputs that must fail.
+     - The project tests (``tclsh tests/run_all.tcl``), which found two faults in the model's
+       minimiser and complex division and one in the calibration bench.
+   * - 34
+     - With HALF as a plain lowest bit a step moves -0.5 and +1.5 LSB in turn.
+     - serious
+     - The RUN code is {TRIM, inverted HALF}: code 32 is zero shift and every step is +0.5 LSB.
+     - Rows ``recal_carry_up`` and ``recal_carry_down`` across 31 and 32 on the whole regulator;
+       ``ctrl_recal_*`` in d_cosim; the logic bench's boundary sweeps.
+   * - 35
+     - Model rows written as levels pass a model that overshoots twice as far, and a row on the whole
+       deviation fails the clean design.
+     - serious
+     - Overshoot and dip are judged as deviations in mV within 15 %; the fault's model row is the
+       undershoot.
+     - Rows ``model_overshoot``, ``model_dip`` and ``model_deviation``.
+   * - 36
+     - A transistor run at one temperature has nothing to correct, so a mode that never steps passes.
+     - serious
+     - Every transistor run of the mode prints its completed steps and code moves, and an error is
+       injected after READY where a row needs one.
+     - Rows ``recal_offset_moves``, ``recal_offset_injected``, ``recal_quiet_steps``,
+       ``recal_edges_steps``, ``recal_abort_error``.
+   * - 37
+     - A 1 s sag and a drift over 1,000 product periods take hours of Icarus time.
+     - serious
+     - The logic bench runs a 40-clock period with sag and drift set per period; the product period
+       and the 1 s sag run in ``make logic-long`` outside CI.
+     - The logic bench's time in the README; the results of ``make logic-long`` in the README.
+

@@ -321,6 +321,36 @@ model's load-step undershoot with the transistors'. Each attempt below was run w
   0.53 %, 9.75 % (173.4 against 158.0 mV) and 0.43 %. The row is met; the 5 % aim is not, at
   slow_cold.
 
+- **Attempt 6: the release path (overshoot and dip).** The model rose 280 mV against the
+  transistors' 140 mV at tt after the load was released, and 430 mV at fast_hot. Four causes were
+  found and mended in turn, each checked with `signoff sim signoff/thuvel.toml model` at the three
+  corners:
+  - One fixed gate capacitance: the model's VG rose 20 to 30 % too fast even where no detector
+    acts, because the gate's capacitance grows from 25.6 pF at 100 uA to 31.5 pF at 50 mA (tt).
+    Fix: the loop deck measures it at five load currents and the model interpolates it against VSG.
+  - The source slew limit read at 100 uA between 0.9 and 1.7 us, when VG had already reached VIN.
+    The fit then pushed the rise detector's input lag to its bound and the dip missed by 40 % at
+    fast_hot (54 against 90 mV). Fix: the limit is read at 50 mA between 0.9 and 1.3 us (16 and 20 uA
+    at tt and fast_hot instead of 8 and 2 uA).
+  - The rise detector with two equal lags could not match the release. Fix: its input node has its
+    own lag (near 1 us, because that node follows the output's level) beside an output lag near
+    10 ns, fitted from 50 mA on a held 40 mV step, a slowly steepening rise and a parabola.
+  - The old onset run still had the last parabola's 0.32 V rise switched on, which moved the fall
+    detector's onset at tt from 0.127 to 0.135 V/us. Fix: the onset run starts from rest.
+  A separate input lag for the fall detector as well lowered the fit's residue (10.2 to 6.4 mV at tt)
+  but raised the dip error to 17.1 % at slow_cold and 9.0 % at fast_hot, so it was taken out again.
+  With the rest, the model is within 2.5 % on the undershoot, 2.7 % on the overshoot and 6.7 % on
+  the dip at every corner; the 5 % aim is missed on the dip at slow_cold (6.70 %) and fast_hot
+  (6.26 %).
+- **A detector that never turns on stopped the bench.** With the buffer slip in place the fall
+  detector's diode node never reached its level in the onset run, and the bench exited without a
+  figure. Fix: an onset run that finds no onset sets the dead zone at the run's top slope and prints
+  a line that says so; the model then follows the slip and its own undershoot reads 424 to 484 mV.
+- **The minimiser took a cost that was no number as a worse point** and returned a minimum at the
+  edge of the bad region, and the complex division divided in integers when both numbers were
+  integers. Both were found by the new tests of the measurement scripts and mended in
+  `model/fit.tcl`.
+
 ## Logic bench and flow
 
 - **Clock-stop cases failed on a correct controller.** The bench counted state clocks from the
@@ -455,3 +485,34 @@ The first build of `layout/ea.tcl` failed DRC on four rule groups in `signoff ru
   when Css is refilled from VREF through the bandgap's 10 k (second review, case 15). The sequencing
   and soft-start change (Soft-start and reference) mended it: ``vddd_late``, ``vin_late`` and
   ``en_high`` at fast_hot now read 0.497 V.
+
+## Light-load recalibration
+
+- **The light-load flag oscillated.** Its first cut took LL from two inverters after the comparison
+  node D, so LL followed D, and the hysteresis leg, switched by LL, turned off as the load rose past
+  the threshold. That is negative feedback, and on a slow load ramp LL toggled every few hundred
+  nanoseconds. Fix: three inversions, so LL is high while the load is light, and the extra sink leg is
+  on only then; the flag now snaps over with 34 to 38 % hysteresis.
+- **The flag's first inverter drew tens of microamperes.** On a 30 mA/ms load ramp D crosses the
+  middle of the supply in microseconds, and a 2 um long first inverter drew up to 125 uA at fast_hot
+  while it did. Fix: that inverter is 20 um long; what is left is the snap itself, which lasts tens of
+  nanoseconds, and the flag's static current at 100 uA load is 0.22 to 0.35 uA with its bias output.
+- **An injected offset that went nowhere.** A current source written as `IOS 0 xc.v1` in a bench of
+  ldo_core met no node, because there V1 is a net of the bench itself, and the residual did not move.
+  Fix: in the benches of ldo_core the current goes into the bench's own v1; in the benches of the
+  whole regulator, where V1 is inside the instance, it goes into xdut.v1 as the calibration bench
+  does. 42 nA into V1 moves the residual by 1.03 to 1.18 mV, about one LSB.
+- **Controller, flow and tests.** The flow's Yosys front end refused a `return` in a function, so
+  the function assigns to its own name. Icarus 13 refused constant bit selects inside `always_comb`,
+  so those selects are continuous assigns and the step's controls come from a case table. Icarus
+  13's `$isunknown` on a concatenation read true with every bit known, so the directed test gathers
+  the outputs into one vector first. The reset test first drove the residual comparator's decision
+  unknown through every strobe, which left the code unknown as an unknown comp does in CAL; it now
+  drives it unknown only outside the strobe windows. The directed test's first version missed a
+  coarse move taken on the 1.5 LSB decisions alone, and now holds 48 cases in which one decision
+  disagrees.
+- **A port added to the bias block broke the calibration bench.** Its gain deck still connected
+  the bias block with nine nodes after the light-load flag's bias output was added, and the
+  calibration bench stopped on it. The tests of the measurement scripts ran the bench before and
+  after their change and found it; the deck now loads the new output as the others are loaded.
+
