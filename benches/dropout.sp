@@ -14,7 +14,7 @@ XDUT vin 0 vout vddd vref clk en ready tr0 tr1 tr2 tr3 tr4 thuvel
 BLOAD vout 0 I=pwl(time, 0, 1m, 160u, 1m, 170u, 50m, 1, 50m)*tanh(max(v(vout),0)/0.05)
 .control
 set num_threads=1
-option method=gear reltol=1e-3 klu
+option method=gear reltol=2e-3 klu
 save v(vout) v(vin) v(ready) v(xdut.xcore.vg)
 tran 50n 280u 0 100n uic
 meas tran vreg avg v(vout) from=175u to=180u

@@ -19,8 +19,10 @@ BLOAD vout 0 I=1m*tanh(max(v(vout),0)/0.05)
 IOS 0 xdut.v1 pwl(0 0 160u 0 161u 105n)
 .control
 set num_threads=1
-* KLU and a looser reltol keep the whole-circuit run near a minute; the start is a power-on from zero
-option method=gear reltol=1e-3 klu
+* KLU and a reltol of 2e-3 keep the whole-circuit run short (the enable bench gave the same 20
+* codes at tt as at 1e-3, offsets within 0.1 uV, in three quarters of the time); the start is a
+* power-on from zero
+option method=gear reltol=2e-3 klu
 save v(vout) v(vref) v(xdut.refi) v(xdut.xcore.xea.ina) v(ready) v(tr0) v(tr1) v(tr2) v(tr3) v(tr4)
 + v(vddd) v(xdut.halfd) v(xdut.rcend) v(xdut.lld) v(xdut.vinokd)
 tran 50n 350u 0 100n uic

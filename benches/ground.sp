@@ -14,8 +14,8 @@ XDUT vin vss vout vddd vref clk en ready tr0 tr1 tr2 tr3 tr4 thuvel
 BLOAD vout 0 I=pwl(time, 0, 1m, 155u, 1m, 160u, 50m, 1, 50m)*tanh(max(v(vout),0)/0.05)
 .control
 set num_threads=1
-* KLU and a looser reltol as in the iq bench, which this one follows with a heavier load
-option method=gear reltol=1e-3 klu
+* KLU and reltol as in the iq bench, which this one follows with a heavier load
+option method=gear reltol=2e-3 klu
 save v(vout) i(vin) i(vddd) i(vsense) v(ready)
 tran 50n 175u 0 100n uic
 meas tran ivin avg i(vin) from=170u to=175u

@@ -14,7 +14,7 @@ XDUT vin 0 vout vddd vref clk en ready tr0 tr1 tr2 tr3 tr4 thuvel
 BLOAD vout 0 I=1m*tanh(max(v(vout),0)/0.05)
 .control
 set num_threads=1
-option method=gear reltol=1e-3 klu
+option method=gear reltol=2e-3 klu
 save v(vout) i(vin) i(vddd) v(ready)
 tran 50n 40u 0 100n uic
 meas tran ivin avg i(vin) from=30u to=40u

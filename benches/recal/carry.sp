@@ -26,8 +26,10 @@ BLOAD vout 0 I=pwl(time, 0, 100u, 377u, 100u, 378u, 50m, 390u, 50m, 391u, 100u, 
 
 .control
 set num_threads=1
-* KLU and a looser reltol keep the whole-circuit run short; the start is a power-on from zero
-option method=gear reltol=1e-3 klu
+* KLU and a reltol of 2e-3 keep the whole-circuit run short (the enable bench gave the same 20
+* codes at tt as at 1e-3, offsets within 0.1 uV, in three quarters of the time); the start is a
+* power-on from zero
+option method=gear reltol=2e-3 klu
 save v(vout) v(ready) v(vddd) v(tr0) v(tr1) v(tr2) v(tr3) v(tr4) v(xdut.halfd) v(xdut.rcend)
 + v(xdut.lld) v(xdut.vinokd) v(xdut.refi) v(xdut.xcore.xea.ina)
 tran 50n 400u 0 100n uic

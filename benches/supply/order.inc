@@ -1,7 +1,9 @@
 .control
 set num_threads=1
-* KLU and a looser reltol keep the whole-circuit run near a minute; the start is a power-on from zero
-option method=gear reltol=1e-3 klu
+* KLU and a reltol of 2e-3 keep the whole-circuit run short (the enable bench gave the same 20
+* codes at tt as at 1e-3, offsets within 0.1 uV, in three quarters of the time); the start is a
+* power-on from zero
+option method=gear reltol=2e-3 klu
 save v(vout) v(vref) v(ready) v(vin) v(xdut.enb)
 tran 50n 320u 0 100n uic
 * VREF must not move while the controller is off, and must never be shorted

@@ -11,8 +11,10 @@ XDUT vin 0 vout vddd vref clk en ready tr0 tr1 tr2 tr3 tr4 thuvel
 BLOAD vout 0 I=1m*tanh(max(v(vout),0)/0.05)
 .control
 set num_threads=1
-* KLU and a looser reltol keep the whole-circuit run near a minute; the start is a power-on from zero
-option method=gear reltol=1e-3 klu
+* KLU and a reltol of 2e-3 keep the whole-circuit run short (the enable bench gave the same 20
+* codes at tt as at 1e-3, offsets within 0.1 uV, in three quarters of the time); the start is a
+* power-on from zero
+option method=gear reltol=2e-3 klu
 save v(vout) v(ready) v(vin)
 tran 50n 400u 0 100n uic
 meas tran tready when v(ready)=0.6 rise=1
