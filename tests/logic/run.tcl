@@ -2,8 +2,9 @@
 
 source [file join [file dirname [info script]] .. icarus.tcl]
 
-# The model is compiled as it stands in the tree, with the controller it instantiates.
-set text [icarus_run logic {tests/logic/logic_tb.sv model/thuvel_model.sv rtl/thuvel_ctrl.sv}]
+# The model is compiled as it stands in the tree, with the controller it instantiates. The
+# bench includes its shared parts from tests/logic.
+set text [icarus_run logic {-Itests/logic tests/logic/logic_tb.sv model/thuvel_model.sv rtl/thuvel_ctrl.sv}]
 
 set passed 0
 set failed 0
