@@ -15,7 +15,8 @@ BLOAD vout 0 I=1m*tanh(max(v(vout),0)/0.05)
 * ERROR INJECTION
 * The controller is built with a tracking step every 40 clocks, so the first step starts 40 us
 * after READY, once the enable's own figures are taken. At 160 us a current into V1 adds an input
-* error of about 2.5 LSB (42 nA is one LSB within 10 % at every corner), and four steps follow.
+* error of about 2.5 LSB (42 nA is one LSB within 10 % at every corner), and three steps follow:
+* two whole-LSB moves and one half-LSB move bring any error from 2 to 3 LSB inside the window.
 IOS 0 xdut.v1 pwl(0 0 160u 0 161u 105n)
 .control
 set num_threads=1
@@ -25,7 +26,7 @@ set num_threads=1
 option method=gear reltol=2e-3 klu
 save v(vout) v(vref) v(xdut.refi) v(xdut.xcore.xea.ina) v(ready) v(tr0) v(tr1) v(tr2) v(tr3) v(tr4)
 + v(vddd) v(xdut.halfd) v(xdut.rcend) v(xdut.lld) v(xdut.vinokd)
-tran 50n 350u 0 100n uic
+tran 50n 312u 0 100n uic
 meas tran vfinal avg v(vout) from=150u to=160u
 let offv = v(xdut.refi)-v(xdut.xcore.xea.ina)
 meas tran offset_avg avg offv from=150u to=160u
@@ -69,20 +70,20 @@ let trim_now = (v(tr0) gt 0.6)+2*(v(tr1) gt 0.6)+4*(v(tr2) gt 0.6)+8*(v(tr3) gt 
 wrdata enable.txt v(vout) trim_now v(ready)
 
 * TRACKING AFTER AN INJECTED ERROR
-* {TRIM, not HALF} before each of the four steps and after the last; a step completes if both
+* {TRIM, not HALF} before each of the three steps and after the last; a step completes if both
 * flags hold through it and the comparator stays powered to its last strobe
 let logic_half = 0.5*v(vddd)[length(v(vddd))-1]
 meas tran t_first when v(xdut.rcend)=$&logic_half rise=1
 let code_now = 2*((v(tr0) gt logic_half) + 2*(v(tr1) gt logic_half) + 4*(v(tr2) gt logic_half)
 + + 8*(v(tr3) gt logic_half) + 16*(v(tr4) gt logic_half)) + (v(xdut.halfd) lt logic_half)
-let codes = vector(5)
+let codes = vector(4)
 let steps_completed = 0
 let n = 0
-while n < 5
+while n < 4
   let t_code = t_first + n*40u - 0.5u
   meas tran code_at find code_now at=$&t_code
   let codes[n] = code_at
-  if n < 4
+  if n < 3
     let t_start = t_first + n*40u
     let t_update = t_start + 37.5u
     let t_strobe = t_start + 31.5u
@@ -93,15 +94,15 @@ while n < 5
   end
   let n = n + 1
 end
-let code_moves = abs(codes[1]-codes[0]) + abs(codes[2]-codes[1]) + abs(codes[3]-codes[2]) + abs(codes[4]-codes[3])
+let code_moves = abs(codes[1]-codes[0]) + abs(codes[2]-codes[1]) + abs(codes[3]-codes[2])
 echo "recal_steps_completed = $&steps_completed"
 echo "recal_code_moves = $&code_moves"
 
 * the injected error as the residual's change before the first step, and the residual once the
 * steps are done, both as offsets at the ea's gates
 let t_before = t_first - 5u
-let t_last = t_first + 158u
-let t_end = t_first + 162u
+let t_last = t_first + 118.5u
+let t_end = t_first + 123.5u
 meas tran injected_avg avg offv from=$&t_before to=$&t_first
 meas tran tracked_avg avg offv from=$&t_last to=$&t_end
 let injected = (injected_avg - offset_avg)*1000
