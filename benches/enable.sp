@@ -17,6 +17,8 @@ BLOAD vout 0 I=1m*tanh(max(v(vout),0)/0.05)
 * after READY, once the enable's own figures are taken. At 160 us a current into V1 adds an input
 * error of about 2.5 LSB (42 nA is one LSB within 10 % at every corner), and three steps follow:
 * two whole-LSB moves and one half-LSB move bring any error from 2 to 3 LSB inside the window.
+* The run goes on past 160 us at the typical corner only, because the steps add about 110 s to a
+* run, and the corners' windows and comparator errors have rows of their own over 20 samples.
 IOS 0 xdut.v1 pwl(0 0 160u 0 161u 105n)
 .control
 set num_threads=1
@@ -25,7 +27,8 @@ set num_threads=1
 * power-on from zero
 option method=gear reltol=2e-3 klu
 save v(vout) v(vref) v(xdut.refi) v(xdut.xcore.xea.ina) v(ready) v(tr0) v(tr1) v(tr2) v(tr3) v(tr4)
-+ v(vddd) v(xdut.halfd) v(xdut.rcend) v(xdut.lld) v(xdut.vinokd)
++ v(vddd) v(vin) v(xdut.halfd) v(xdut.rcend) v(xdut.lld) v(xdut.vinokd)
+stop when time > 160.2u
 tran 50n 312u 0 100n uic
 meas tran vfinal avg v(vout) from=150u to=160u
 let offv = v(xdut.refi)-v(xdut.xcore.xea.ina)
@@ -72,6 +75,11 @@ wrdata enable.txt v(vout) trim_now v(ready)
 * TRACKING AFTER AN INJECTED ERROR
 * {TRIM, not HALF} before each of the three steps and after the last; a step completes if both
 * flags hold through it and the comparator stays powered to its last strobe
+let vin_level = v(vin)[length(v(vin))-1]
+if abs(vin_level - 2.5) lt 0.05
+delete all
+resume
+let offv = v(xdut.refi)-v(xdut.xcore.xea.ina)
 let logic_half = 0.5*v(vddd)[length(v(vddd))-1]
 meas tran t_first when v(xdut.rcend)=$&logic_half rise=1
 let code_now = 2*((v(tr0) gt logic_half) + 2*(v(tr1) gt logic_half) + 4*(v(tr2) gt logic_half)
@@ -111,5 +119,6 @@ let tracked_signed = tracked_avg*1000
 echo "recal_injected_mv = $&injected"
 echo "recal_residual_mv = $&tracked"
 echo "recal_residual_signed_mv = $&tracked_signed"
+end
 .endc
 .end
