@@ -31,11 +31,11 @@ VMOK vin vin_ok 0
 XOK vin_ok 0 vref tapok bp vinok vinok
 
 * COMPARATORS
-* comp is powered down as in RUN; both take IBIASC, and the residual comparator is powered from
-* 100 to 120 us with its auto-zero on, for its current during a step.
+* comp is powered down as in RUN on IBIASC; the residual comparator, which biases itself, is
+* powered from 100 to 120 us with its auto-zero on, for its current during a step.
 XCMP vin 0 v1 vd strobe cmp calb ibc comp
 VMRC vin vin_rc 0
-XRC vin_rc 0 fb vref iunit ibc raz rup rwide strobe rcmp rcenb rcomp
+XRC vin_rc 0 fb vref iunit raz razb rup rupb rwide rwideb strobe rcmp rcenb rcomp
 
 * SHIFTERS OF THE MODE
 * the four up shifters of the comparator's controls and the three down shifters of the flags and

@@ -268,8 +268,10 @@ the run that covers it. Where that run still misses, the miss is listed in ``sig
      - Half-LSB steps in RUN with HALF as the inverted lowest bit, a window of +-0.5 LSB, and whole
        steps only where all decisions also agree at +-1.5 LSB.
      - Row ``logic_bench``: boundary sweeps in 0.01 LSB steps, 100 steps a point, with the carry's
-       mismatch and the comparator's noise, no reversal. Row ``recal_failures``: the controller's
-       own no-reversal sweep. Row ``recal_offset`` over 20 samples at every corner.
+       0.85 LSB step and 70 uV rms of decision noise (the comparator's fast_hot estimate rounded
+       up), no reversal. Rows ``rcomp_window`` (0.5 to 0.7 LSB at every corner) and
+       ``rcomp_noise``. Row ``recal_failures``: the controller's own no-reversal sweep. Row
+       ``recal_offset`` over 20 samples at tt.
    * - 29
      - A load or line edge during the decisions moves the code by one event.
      - serious
@@ -283,8 +285,9 @@ the run that covers it. Where that run still misses, the miss is listed in ``sig
      - serious
      - VINOK at the monitor's rising trip gates every step and never resets the controller.
      - Rows ``vinok_fall``, ``vinok_sag`` and ``vinok_no_reset``; the logic bench's sag of 20
-       periods (row ``logic_bench``); the 1 s sag at the product period in ``make logic-long``; the
-       residual comparator's decisions at 1.35 and 1.45 V at slow_cold (``rcomp_tb``, printed).
+       periods (row ``logic_bench``), in which the model's comparator decides by its own imbalance
+       below 1.45 V; the 1 s sag at the product period in ``make logic-long``. The residual
+       comparator's own decisions at 1.35 V were not simulated on transistors.
    * - 31
      - No row judged VOUT under mismatch, and the divider's mismatch reaches it untrimmed.
      - serious

@@ -205,6 +205,22 @@ if {[catch {
     dict set p vinok_on [dict get $supply_flag vin_rise_v]
     dict set p vinok_off [dict get $supply_flag vin_fall_v]
 
+    # RESIDUAL COMPARATOR
+    # Its own benches at this corner: the trips at +0.5 and -0.5 LSB after auto-zero, from which the
+    # window is their half-distance and the offset the negative of their centre (the model adds
+    # the offset to REFI - FB), and the rms noise of one decision estimated from .noise. The +-1.5
+    # LSB threshold is 2.7 times the window, the ratio that the rcomp_window bench reads in the loop
+    # (2.4 to 3.0 over the corners).
+    set trips [simulate rcomp_error [slurp $root/benches/rcomp_error.sp] {trip_plus_mv trip_minus_mv}]
+    set plus [expr {[dict get $trips trip_plus_mv] * 1e-3}]
+    set minus [expr {[dict get $trips trip_minus_mv] * 1e-3}]
+    if {$plus <= $minus} { error "the +0.5 LSB trip $plus V lies below the -0.5 LSB trip $minus V" }
+    dict set p rcomp_window [expr {($plus - $minus) / 2.0}]
+    dict set p rcomp_wide [expr {2.7 * ($plus - $minus) / 2.0}]
+    dict set p rcomp_offset [expr {-($plus + $minus) / 2.0}]
+    set noise [simulate rcomp_noise [slurp $root/benches/rcomp_noise.sp] {noise_uv}]
+    dict set p rcomp_noise [expr {[dict get $noise noise_uv] * 1e-6}]
+
     # LINE AND SUPPLY CURRENT
     dict set p psr_1k_db [dict get [simulate psr [deck psr] {psr_1k_db}] psr_1k_db]
     dict set p vin_nom $vdd

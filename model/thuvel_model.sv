@@ -92,10 +92,11 @@ module thuvel_model #(
   real ll_delay     = 2.4e-7;    // delay of either edge at the controller, s
   real vinok_on     = 1.69;      // VIN at which VINOK rises, V
   real vinok_off    = 1.60;      // VIN at which VINOK falls, V
-  real rcomp_window = 0.55e-3;   // threshold at +-0.5 LSB, V
-  real rcomp_wide   = 1.65e-3;   // threshold at +-1.5 LSB, V
-  real rcomp_offset = 0.0;       // error left after auto-zero, referred to REFI - FB, V
-  real rcomp_noise  = 0.0;       // rms noise of one decision, V
+  // defaults at tt from the rcomp_window and rcomp_noise benches; the model bench sets them per corner
+  real rcomp_window = 0.65e-3;   // threshold at +-0.5 LSB, V
+  real rcomp_wide   = 1.73e-3;   // threshold at +-1.5 LSB, V
+  real rcomp_offset = 0.03e-3;   // error left after auto-zero, referred to REFI - FB, V
+  real rcomp_noise  = 55e-6;     // rms noise of one decision, V
   real rcomp_vin_min = 1.45;     // VIN below which the comparator decides by its own imbalance, V
 
   // errors of the five DAC cells and of the half cell, in LSB; a testbench may set them

@@ -13,7 +13,7 @@ XSS VIN VSS VREF REFI SSGND SSFREE SSBYP softstart
 XCMP VIN VSS V1 VD STROBE CMPH CALB IBIASC comp
 
 * RECALIBRATION IN RUN
-XRC VIN VSS FB REFI IUNIT IBIASC RAZ RUP RWIDE STROBE RCMPH RCENB rcomp
+XRC VIN VSS FB REFI IUNIT RAZ RAZB RUP RUPB RWIDE RWIDEB STROBE RCMPH RCENB rcomp
 
 * SUPPLY MONITOR AND FLAG
 XSG VIN VDDD VSS VREF RSTBH TAPOK BPSG supgood

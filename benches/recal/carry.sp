@@ -16,8 +16,9 @@ XDUT vin 0 vout vddd vref clk en ready tr0 tr1 tr2 tr3 tr4 thuvel
 * corners). -29 nA through the calibration moves the nominal offset of about +0.2 LSB to -0.5 LSB,
 * so the search keeps code 15 and RUN starts at code 31. After READY the error rises by 0.8 LSB
 * (step 1 moves 31 to 32), falls 0.8 LSB below its calibration level at 232 us (a later step moves
-* 32 to 31 or lower), and is raised to +0.5 LSB before step 5, which a completed step would correct.
-IOS 0 xdut.v1 pwl(0 -29n 160u -29n 161u 5n 232u 5n 233u -63n 345.6u -63n 346.6u 21n)
+* 32 to 31 or lower), and rises by 2 LSB after step 4's last strobe, which a completed step 5 would
+* correct.
+IOS 0 xdut.v1 pwl(0 -29n 160u -29n 161u 5n 232u 5n 233u -63n 339.5u -63n 340.5u 21n)
 
 * LOAD
 * Step 5 starts at 347.5 us. The full load arrives 0.5 us before its last strobe (k = 31) and is

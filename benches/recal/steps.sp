@@ -21,9 +21,13 @@ XDUT vin 0 vout vddd vref clk en ready tr0 tr1 tr2 tr3 tr4 thuvel
 *   step 5: 100 uA to 0.9 mA, ends 2 us before strobe 15
 *   step 6: 0.9 mA to 100 uA, ends 4 us before strobe 31
 *   step 7: 100 uA to 2 mA, ends 1 us before strobe 25
-*   steps 8 and 9: VIN to the far end, ends 0.5 us before strobe 9, and back, ends 4 us before strobe 21
-BLOAD vout 0 I=pwl(time, 0, 100u, 225.6u, 100u, 226.6u, 2m, 311u, 2m, 312u, 100u, 359.5u, 100u,
-+ 360.5u, 0.9m, 413.5u, 0.9m, 414.5u, 100u, 450.5u, 100u, 451.5u, 2m, 1, 2m)*tanh(max(v(vout),0)/0.05)
+*   steps 8 and 9: at 1 mA, VIN to the far end, ends 0.5 us before strobe 9, and back, ends 4 us
+*   before strobe 21
+* The load changes between steps only after a step's update clock. At 2 mA the light-load flag
+* fell on VIN's 0.8 V/us fall and aborted step 9, so the line edges run at 1 mA.
+BLOAD vout 0 I=pwl(time, 0, 100u, 226u, 100u, 227u, 2m, 311u, 2m, 312u, 100u, 359.5u, 100u,
++ 360.5u, 0.9m, 413.5u, 0.9m, 414.5u, 100u, 450.5u, 100u, 451.5u, 2m, 465.5u, 2m, 466.5u, 1m, 1, 1m)
++ *tanh(max(v(vout),0)/0.05)
 
 .control
 set num_threads=1
@@ -33,7 +37,7 @@ set num_threads=1
 option method=gear reltol=2e-3 klu
 save v(vout) v(ready) v(vddd) v(tr0) v(tr1) v(tr2) v(tr3) v(tr4) v(xdut.halfd) v(xdut.rcend)
 + v(xdut.lld) v(xdut.vinokd)
-tran 50n 546u 0 100n uic
+tran 50n 548u 0 100n uic
 let logic_half = 0.5*v(vddd)[length(v(vddd))-1]
 
 * STEP TIMES

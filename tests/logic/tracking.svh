@@ -3,7 +3,9 @@
   localparam real HEAVY_LOAD = 5e-3;    // A, LL low
   localparam real FULL_LOAD  = 50e-3;   // A
   localparam real SAG_LEVEL  = 1.35;    // V, above the monitor's falling trip, below VINOK's
-  localparam real NOISE_FALLBACK = 0.1e-3;  // V rms, when the model's comparator has no noise
+  // V rms of one decision in the boundary sweeps: the residual comparator's noise as the rcomp_noise
+  // bench estimates it from .noise at fast_hot, its worst corner (66 uV), rounded up
+  localparam real SWEEP_NOISE = 70e-6;
   localparam int  TRACKING_STEPS = 10;
 
   // Model steps beside STEP. At the light load 200 ns gives the decisions of 5 ns, and 300 ns
@@ -294,7 +296,7 @@
     bit  done, crossed;
     case_begin(name);
     if (cell_index >= 0) dut.dac_error[cell_index] = cell_error;
-    dut.rcomp_noise = model_noise > 0.0 ? model_noise : NOISE_FALLBACK;
+    dut.rcomp_noise = SWEEP_NOISE;
     dut.noise_seed = noise_seed;
     step_lsb = (code_shift(lower + 1) - code_shift(lower)) / dut.lsb;
     tracking_enable(2.5, upwards ? (lower - 1) / 2 : (lower + 1) / 2);

@@ -516,3 +516,34 @@ The first build of `layout/ea.tcl` failed DRC on four rule groups in `signoff ru
   calibration bench stopped on it. The tests of the measurement scripts ran the bench before and
   after their change and found it; the deck now loads the new output as the others are loaded.
 
+- **The first residual comparator did not converge in the whole regulator.** It had 209 devices,
+  with delay stages of its own to order the switches, and the enable bench stopped with "timestep
+  too small" at its first strobe. Fix: a lean comparator of 60 devices, whose switch order comes
+  from two gates and slow pull-downs instead of delay lines; it converged at once and adds about a
+  quarter of the time to a tracking step that the first one did.
+- **The comparator's noise reversed the code across the mid-scale carry.** The logic bench swept a
+  fixed offset across the 31 to 32 boundary with the carry 0.35 LSB long (0.85 LSB in all) and 0.1 mV
+  rms of decision noise, and the code went back twice in 2,100 steps. With a dead band of 1 LSB the
+  carry leaves 0.15 LSB, and the code crosses about one sigma early and returns on about 1.6 sigma,
+  so the window must be at least (0.85 + 2.65 sigma) / 2. The rcomp_noise bench estimated the
+  first cut's noise at 86 uV rms at tt and 107 uV at fast_hot, most of it the divider's 117 kOhm on
+  FB and the preamp's loads over VO's 1.5 MHz. Fix: a 37 fF capacitor on VO halves the noise band
+  (55 uV at tt, 71 uV at fast_hot), and the window cells are 1.1 units; the window bench, which
+  runs the controller's own order of thresholds, reads the window at 0.53 to 0.56 LSB.
+  The sweep now runs with 70 uV, the fast_hot estimate rounded up.
+- **The comparator's error after auto-zero missed its row at fast_hot.** The row takes 0.2 mV at
+  3 sigma over 20 samples, so that with the noise row's 0.22 mV the two add to at most 0.3 mV.
+  - The lean first cut (window cells of one unit at 0.3 by 10 um, latch preamp pair 2 by 1 um, latch
+    devices 1 by 1 um): about 0.25 mV at fast_hot, with 0.32 mV of noise.
+  - Window cells at 11 times the area (1.56 by 33 um) and 74 fF on VO: noise 0.20 mV, but the
+    centre's sigma rose from 0.077 to 0.093 mV, and the cells' gates on IUNIT kicked VOUT by 204 uV
+    when CELLS switched, over the 200 uV row. The cells went back to their first size.
+  - The latch preamp pair at 7.5 times the area (6 by 2.5 um) and 37 fF on VO: -0.317 mV at
+    fast_hot. The same samples, held static at the +0.5 LSB threshold with GO fixed (the
+    rcomp_noise bench's DC trip), spread by only 0.032 mV sigma, so the pair and the cells were not
+    the cause.
+  - Fix: the latch itself. Its cross-coupled NMOS at 1 by 1 um and its current mirrors at 2 by 8 um
+    carry an offset that only the preamp's gain of 100 to 150 divides. At 2 by 2 um and 4 by 16 um
+    the centre's sigma is 0.045 mV at fast_hot (0.144 mV at 3 sigma) and the delay 69 ns at
+    slow_cold. Latch PMOS at 4 by 4 um as well raised the supply current by 6 uA and moved the trips
+    by 0.45 mV, so the PMOS stayed at 1 by 1 um.
