@@ -31,11 +31,11 @@ XCTRL VDDD VSS CLK EN RSTBD CMPD LLD VINOKD RCMPD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 
 + V1RSTD V1HOLDD STROBED SSFREED SSBYPD PASSOND BIASOND READY RCEND RAZD RUPD RWIDED ctrl_cosim
 
 * UP SHIFTERS
-XUP0 VDDD VIN VSS RSTBH TRIM0 T0 T0B lshift_up
-XUP1 VDDD VIN VSS RSTBH TRIM1 T1 T1B lshift_up
-XUP2 VDDD VIN VSS RSTBH TRIM2 T2 T2B lshift_up
-XUP3 VDDD VIN VSS RSTBH TRIM3 T3 T3B lshift_up
-XUP4 VDDD VIN VSS RSTBH TRIM4 T4 T4B lshift_up
+XUP0 VDDD VIN VSS RSTBH TRIM0 SHIFT0 SHIFT0B lshift_up
+XUP1 VDDD VIN VSS RSTBH TRIM1 SHIFT1 SHIFT1B lshift_up
+XUP2 VDDD VIN VSS RSTBH TRIM2 SHIFT2 SHIFT2B lshift_up
+XUP3 VDDD VIN VSS RSTBH TRIM3 SHIFT3 SHIFT3B lshift_up
+XUP4 VDDD VIN VSS RSTBH TRIM4 SHIFT4 SHIFT4B lshift_up
 XUPH VDDD VIN VSS RSTBH HALFD HALF HALFB lshift_up
 XUPC VDDD VIN VSS RSTBH CALD CAL CALB lshift_up
 XUPR VDDD VIN VSS RSTBH V1RSTD V1RST V1RSTB lshift_up
@@ -49,6 +49,10 @@ XUPRC VDDD VIN VSS RSTBH RCEND RCEN RCENB lshift_up
 XUPAZ VDDD VIN VSS RSTBH RAZD RAZ RAZB lshift_up
 XUPUP VDDD VIN VSS RSTBH RUPD RUP RUPB lshift_up
 XUPWD VDDD VIN VSS RSTBH RWIDED RWIDE RWIDEB lshift_up
+
+* TRIM LINES
+XTE VIN VSS IUNIT SHIFT0 SHIFT1 SHIFT2 SHIFT3 SHIFT0B SHIFT1B SHIFT2B SHIFT3B SHIFT4B
++ T0 T1 T2 T3 T4 T0B T1B T2B T3B T4B trim_edge
 
 * WIRE LOADS
 CWREFI REFI VSS 20f

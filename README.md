@@ -62,6 +62,55 @@ The plan had 24 BIAS clocks and 96 RAMP clocks. BIAS was doubled so REFI has set
 closes (design review, cases 17 and 18), and RAMP was shortened to keep the enable time near
 110 us.
 
+## Tracking in RUN
+
+The trim is found at enable, at that moment's temperature and supply, and it drifts afterwards
+(DRIFT_FIGURE).
+So in RUN the controller makes a tracking step every 65,536 clocks (65.5 ms at 1 MHz, RTL
+parameter `RECAL_PERIOD`), while the load is light and the supply is good. A step never opens the
+loop. It compares FB with REFI at the error amplifier's gates in a residual comparator and moves
+the code by half an LSB when every decision agrees.
+
+| block | what it does | current |
+|---|---|---|
+| `llsense` | 1:5000 copy of the pass device against a threshold sink; LL is high below 2.3 to 3.7 mA of load, with 34 to 38 % hysteresis | 0.22 to 0.35 uA |
+| `vinok` | second output of the supply monitor at the operating minimum (VIN 1.67 to 1.71 V rising); gates the steps and never resets the controller | 0.04 to 0.21 uA |
+| `rcomp` | auto-zeroed preamp and latch, FB against REFI, thresholds at +-0.5 and +-1.5 LSB set by steering DAC-unit cells, powered only in a step | 6 to 11 uA in a step, 6 nA off |
+| controller | period counter, step clocks, a sticky latch of LL and VINOK, and the 6-bit RUN code | - |
+
+In RUN the code is {TRIM[4:0], inverted HALF}. The half cell shifts the input the opposite way to a
+code step, so code 32 is zero shift and every step of one moves the input by +0.5 LSB, the
+mid-scale carry included.
+
+A step lasts 38 clocks:
+
+| clock | RCEN | RAZ | threshold | action |
+|---|---|---|---|---|
+| 0 to 3 | 1 | 1 | - | comparator powered, auto-zero; the flag latch is armed |
+| 4 to 11 | 1 | 0 | +0.5, -0.5, +1.5, -1.5 LSB | a threshold is set for one clock and strobed in the next |
+| 12, 13 | 1 | 1 | - | auto-zero |
+| 14 to 21 | 1 | 0 | as clocks 4 to 11 | four more decisions |
+| 22, 23 | 1 | 1 | - | auto-zero |
+| 24 to 31 | 1 | 0 | as clocks 4 to 11 | four more decisions |
+| 32 to 36 | 0 | 0 | - | comparator off; the flag latch is read |
+| 37 | 0 | 0 | - | the code moves, or not |
+
+```
+clock    0   4   8   12  16  20  24  28  32  36
+RCEN     ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______
+RAZ      ‾‾‾‾\_______/‾\_______/‾\____________________
+STROBE   _____/\/\/\/\___/\/\/\/\___/\/\/\/\_________
+LL,VINOK ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾  (a fall anywhere aborts the step)
+code     ====================================X=====
+```
+
+The code moves up by one when all three decisions at +0.5 LSB find REFI - FB above the threshold,
+and by two when all three at +1.5 LSB do as well; down likewise. A fall of LL or VINOK at any point
+of a step, EN low, RSTB low or a stopped clock leave the code unchanged, and READY as the
+enable sequence sets it. The dead band of 1 LSB and more holds the largest code step, 0.85 LSB at
+the carry with its mismatch, so the code cannot limit-cycle at a fixed offset, and a line or load
+edge during one pair of decisions cannot move it.
+
 ## Results
 
 Figures come from `signoff run` on every configuration in `signoff/`, made by `.ci/run` on a clean
@@ -150,15 +199,34 @@ Every case ends with a whole enable at 1 mA and a VIN of 1.8, 2.5 or 3.3 V, in w
 | 4 | VIN taken below the monitor's falling trip in BIAS, CAL, RAMP and RUN, then restored |
 | 3 | VDDD last, after VIN and EN |
 
-The reset test in `tests/reset` runs the controller alone in 24 scenarios: EN high from time zero,
-EN and COMP unknown or toggling, the clock running, stopped or unknown before reset, and RSTB
-falling at, before and after clock edges, as glitches down to 10 ps and during each state. It counts
-the output bits (15 a scenario) that are unknown at any point from the first fall of RSTB to the end
-of the scenario.
+The other 42 cases track in RUN at a bench period of 40 clocks (`RECAL_PERIOD`), with drift and
+sag set per period. Each prints the steps it completed and aborted and the code moves it made.
 
-The logic bench runs the model at its typical parameters (`model/thuvel_tt.params`) and a 5 ns
-step, where every case gives the same verdict as at 2 ns. It took 108 s of one core when run by
-hand (`tclsh tests/logic/run.tcl`).
+| cases | kind |
+|---|---|
+| 6 | tracking from a code 5 LSB off, up and down at VIN 1.8, 2.5 and 3.3 V: within one LSB after at most 6 steps |
+| 2 | tracking into either end of the RUN code, which then stays there |
+| 6 | a fixed offset stepped across a code boundary in 0.01 LSB steps within 0.1 LSB of it, 100 steps a point: the mid-scale carry with its cell 0.35 LSB long and short, and an ordinary boundary, each way, with 70 uV rms of decision noise; no code reversal |
+| 1 | VIN held at 1.35 V for 20 periods at light load, then restored: code unchanged, READY high |
+| 2 | an offset drift of 5 mV over 200 periods, up and down, followed within one LSB |
+| 3 | LL chattering fast and slow around the threshold, and LL low at every step |
+| 21 | EN low, a VIN dip, the clock stopped high or low, and a 50 mA load step at auto-zero, at a strobe, in the wait and before the latch is read: code unchanged |
+| 1 | random load and line edges over 200 steps with the offset inside the window: no move |
+
+The reset test in `tests/reset` runs the controller alone in 42 scenarios: EN high from time zero,
+EN and COMP unknown or toggling, the clock running, stopped or unknown before reset, RSTB
+falling at, before and after clock edges, as glitches down to 10 ps and during each state, and
+the same in every clock of a tracking step. It counts the output bits that are unknown at any
+point from the first fall of RSTB to the end of the scenario.
+
+The logic bench runs the model at its typical parameters (`model/thuvel_tt.params`, written by
+`make model-params` from the model bench at tt) and a 5 ns step, 200 ns in RUN at light load
+between edges. It took 271 s of one core in `signoff sim signoff/thuvel.toml logic --corner tt` on
+dd8b9c5, with 146 cases and no failure.
+
+`make logic-long` runs what does not fit in CI at the product period of 65,536 clocks: a 1 s sag
+of VIN to 1.35 V at light load, a drift over 20 product periods, and 10,000 steps of random edges
+at the bench period. LOGIC_LONG_RESULT
 
 ## Real-number model
 
