@@ -1,4 +1,4 @@
-rcomp_decide: decisions 0.2 LSB either side of each threshold and strobe to OUT, ldo_core in closed loop
+rcomp_decide: decisions either side of each threshold and strobe to OUT, ldo_core in closed loop
 .include $ROOT/spice/ldo_core.sp
 .include $ROOT/benches/core_pins.inc
 .param b0=0 b1=0 b2=0 b3=0 b4=1 hb=1 cb=0 x0p=0 lsbp=1.1m on=0
@@ -87,11 +87,13 @@ XDN vin vddd 0 out outd lshift_dn
 
 * INPUTS
 * Each round holds REFI - FB at one target, in LSB, from just after the last strobe of the round
-* before, 0.2 LSB from one threshold: above and below +0.5 LSB in step 1, -0.5 and -1.5 LSB in
-* step 2, +1.5 LSB in step 3. The large moves fall between steps, so the loop settles within 0.01 LSB.
-VTGT tgt 0 pwl(0 0.7 13.1000u 0.7 13.1050u 0.3 23.1000u 0.3 23.1050u -0.3 33.1000u -0.3 
-+ 33.1050u -0.7 53.1000u -0.7 53.1050u -1.3 63.1000u -1.3 63.1050u -1.7 73.1000u -1.7 73.1050u 1.3 
-+ 93.1000u 1.3 93.1050u 1.7 103.1000u 1.7 103.1050u 1.3)
+* before: 0.8 and 0.3 about +0.5 LSB in step 1, -0.3, -0.8, -1.1 and -1.9 in step 2, 1.1 and 1.9
+* in step 3. The window's trips lie at 0.53 to 0.61 LSB and the wide ones at 1.25 to 1.83 LSB over
+* the corners (rcomp_window), so every target clears its trip by 0.15 LSB or more. The large moves
+* fall between steps, so the loop settles within 0.01 LSB.
+VTGT tgt 0 pwl(0 0.8 13.1000u 0.8 13.1050u 0.3 23.1000u 0.3 23.1050u -0.3 33.1000u -0.3 
++ 33.1050u -0.8 53.1000u -0.8 53.1050u -1.1 63.1000u -1.1 63.1050u -1.9 73.1000u -1.9 73.1050u 1.1 
++ 93.1000u 1.1 93.1050u 1.9 103.1000u 1.9 103.1050u 1.1)
 BVDX vdx 0 V={on}*({x0p}-{lsbp}*v(tgt))
 
 * rshunt gives the held node and the latch's inner nodes a DC path for the operating point, at
@@ -134,8 +136,8 @@ reset
 
 * DECISIONS
 * OUT is read at the end of each strobe clock. The targeted decision of round i is the one whose
-* threshold lies 0.2 LSB from the round's input; every other decision must be right too wherever
-* its input is 0.2 LSB or more from its threshold.
+* threshold the round's input straddles; every other decision must be right too wherever its input
+* is 0.2 LSB or more from its nominal threshold.
 tran 10n 115u 0 20n
 let vhalf = 0.5*v(vin)[0]
 let dhalf = 0.5*v(vddd)[0]
@@ -147,23 +149,23 @@ let thr[2] = 1.5
 let thr[3] = -1.5
 let tgts = vector(9)
 let kt = vector(9)
-let tgts[0] = 0.7
+let tgts[0] = 0.8
 let kt[0] = 0
 let tgts[1] = 0.3
 let kt[1] = 0
 let tgts[2] = -0.3
 let kt[2] = 1
-let tgts[3] = -0.7
+let tgts[3] = -0.8
 let kt[3] = 1
-let tgts[4] = -1.3
+let tgts[4] = -1.1
 let kt[4] = 3
-let tgts[5] = -1.7
+let tgts[5] = -1.9
 let kt[5] = 3
-let tgts[6] = 1.3
+let tgts[6] = 1.1
 let kt[6] = 2
-let tgts[7] = 1.7
+let tgts[7] = 1.9
 let kt[7] = 2
-let tgts[8] = 1.3
+let tgts[8] = 1.1
 let kt[8] = 2
 let ok = 0
 let others_wrong = 0

@@ -15,14 +15,14 @@ XDUT vin 0 vout vddd vref clk en ready tr0 tr1 tr2 tr3 tr4 thuvel
 * A current into V1 acts as an input offset: 42 nA is about one LSB (1.0 to 1.2 LSB over the
 * corners). -29 nA through the calibration moves the nominal offset of about +0.2 LSB to -0.5 LSB,
 * so the search keeps code 15 and RUN starts at code 31. After READY the error rises by 0.8 LSB
-* (step 1 moves 31 to 32), falls 0.8 LSB below its calibration level at 232 us (a later step moves
+* (step 1 moves 31 to 32), falls 0.8 LSB below its calibration level at 236 us (a later step moves
 * 32 to 31 or lower), and rises by 2 LSB after step 4's last strobe, which a completed step 5 would
-* correct.
-IOS 0 xdut.v1 pwl(0 -29n 160u -29n 161u 5n 232u 5n 233u -63n 339.5u -63n 340.5u 21n)
+* correct. The steps start 4 us later at slow_cold, so the fall comes 6 us after the carry.
+IOS 0 xdut.v1 pwl(0 -29n 160u -29n 161u 5n 236u 5n 237u -63n 339.5u -63n 340.5u 21n)
 
 * LOAD
-* Step 5 starts at 347.5 us. The full load arrives 0.5 us before its last strobe (k = 31) and is
-* released 12 us later.
+* Step 5 starts at 347.5 us at tt. The full load arrives 0.5 us before its last strobe (k = 31),
+* 4.5 us before it at slow_cold, and is released 12 us later.
 BLOAD vout 0 I=pwl(time, 0, 100u, 377u, 100u, 378u, 50m, 390u, 50m, 391u, 100u, 1, 100u)*tanh(max(v(vout),0)/0.05)
 
 .control
@@ -31,6 +31,9 @@ set num_threads=1
 * codes at tt as at 1e-3, offsets within 0.1 uV, in three quarters of the time); the start is a
 * power-on from zero
 option method=gear reltol=2e-3 klu
+* rshunt gives every node a DC path at 1 pA/V: without it one mismatch sample at tt stopped at
+* 0.67 us of the power-up, and the full-load step at slow_cold, with "timestep too small"
+option rshunt=1e12
 save v(vout) v(ready) v(vddd) v(tr0) v(tr1) v(tr2) v(tr3) v(tr4) v(xdut.halfd) v(xdut.rcend)
 + v(xdut.lld) v(xdut.vinokd) v(xdut.refi) v(xdut.xcore.xea.ina)
 tran 50n 400u 0 100n uic

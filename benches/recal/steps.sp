@@ -35,9 +35,12 @@ set num_threads=1
 * codes at tt as at 1e-3, offsets within 0.1 uV, in three quarters of the time); the start is a
 * power-on from zero
 option method=gear reltol=2e-3 klu
+* rshunt gives every node a DC path at 1 pA/V: without it one mismatch sample at tt stopped at
+* 0.67 us of the power-up, and the full-load step at slow_cold, with "timestep too small"
+option rshunt=1e12
 save v(vout) v(ready) v(vddd) v(tr0) v(tr1) v(tr2) v(tr3) v(tr4) v(xdut.halfd) v(xdut.rcend)
 + v(xdut.lld) v(xdut.vinokd)
-tran 50n 548u 0 100n uic
+tran 50n 553u 0 100n uic
 let logic_half = 0.5*v(vddd)[length(v(vddd))-1]
 
 * STEP TIMES

@@ -4,7 +4,9 @@ Thuvel is a 1.2 V, 50 mA capacitor-less low-dropout regulator for the IHP SG13G2
 a wearable health-monitor chip. It runs from a 1.8 to 3.3 V rail over -20 to 85 C and needs only
 its own 200 pF MIM output capacitor. Each time it is enabled, it trims the offset of its error
 amplifier with a 5-bit current DAC, found by a successive-approximation search in SystemVerilog,
-and then closes the loop and soft-starts.
+and then closes the loop and soft-starts. In RUN it tracks the offset as the temperature drifts,
+with a tracking step every 65.5 ms at light load that compares FB with the reference in a residual
+comparator and moves the code by half an LSB without opening the loop.
 
 Every analog block is a hand-written transistor netlist on the kit's sg13_hv devices, rppd
 resistors and cap_cmim capacitors. The error amplifier is drawn in Magic from the kit's device
@@ -21,9 +23,12 @@ ngspice through d_cosim and Verilator against the transistors.
        │                                │   Cm2: VOUT─►VG ▲  ▲ fall and rise    ├─ divider ─► FB
        │                                │                    detectors from VOUT └─ load
        │                                └─► comp ◄─ VD
- VIN, VDDD ─► supgood ─► RSTB
- CLK, EN ─► thuvel_ctrl (RTL, d_cosim) ◄─ lshift_dn ◄─ comp, supgood
+       └─► rcomp ◄─ FB, REFI (powered only in a tracking step)
+ VG, VOUT ─► llsense ─► LL (light load)
+ VIN, VDDD ─► supgood ─► RSTB, and vinok ─► VINOK
+ CLK, EN ─► thuvel_ctrl (RTL, d_cosim) ◄─ lshift_dn ◄─ comp, rcomp, supgood, vinok, llsense
             └─► lshift_up (VDDD to VIN, forced off while RSTB is low) ─► analog blocks
+                └─► trim_edge (TRIM lines to the DAC, timed for the mid-scale borrow)
 ```
 
 ## Pins
@@ -38,7 +43,7 @@ ngspice through d_cosim and Verilator against the transistors.
 | CLK | input | VDDD | 1 MHz |
 | EN | input | VDDD | high starts bias, trim and soft-start; low powers everything down |
 | READY | output | VDDD | high once the soft-start has ended |
-| TRIM[4:0] | output | VDDD | kept trim code, for test |
+| TRIM[4:0] | output | VDDD | trim code, kept at enable and moved by the tracking steps in RUN, for test |
 
 VREF carries a 20 pF decoupling capacitor inside the soft-start block. Its DC load is the gates
 of the bias amplifier, the supply monitor and the error amplifier, a leakage in the pA range,

@@ -41,7 +41,7 @@ through small capacitors, so the gate moves fast on a load step while the buffer
 | CLK | input | VDDD | 1 MHz, must run while EN is high |
 | EN | input | VDDD | high starts bias, trim and soft-start; low powers the regulator down |
 | READY | output | VDDD | high once the soft-start has ended, low with EN |
-| TRIM[4:0] | output | VDDD | kept trim code, for test |
+| TRIM[4:0] | output | VDDD | trim code, kept at enable and moved by the tracking steps in RUN, for test |
 
 VREF sees a 20 pF decoupling capacitor inside the regulator. Its DC load is a gate leakage in the
 pA range. The transient demand is about 2 pC into the 20 pF at power-up and at most 0.25 uA
@@ -79,6 +79,41 @@ EN passes a two-stage synchroniser, so READY rises 138 clock edges after EN (147
 controller's own bench, row `ctrl_ready_time`). The search keeps a trial bit when the comparator
 finds V1 above VD, a higher code lowers V1, and the half-LSB cell is on during CAL only, so the
 kept code leaves at most half an LSB (about 0.55 mV) of offset.
+
+## Tracking in RUN
+
+The trim is found at enable, at that moment's temperature and supply. Over -20 to 85 C it drifts
+(DRIFT_FIGURE), so in RUN the regulator makes a tracking step every 65,536 clocks (65.5 ms at
+1 MHz) while the load is light and VIN is above its operating minimum. A step keeps the loop
+closed. It powers a residual comparator that compares FB with the reference at the error
+amplifier's gates, and moves the code by half an LSB only when every decision agrees.
+
+| parameter | value |
+|---|---|
+| period | 65,536 clocks, 65.5 ms at 1 MHz |
+| light-load flag LL, load rising / falling | LL_FIGURE |
+| supply flag VINOK, VIN rising / falling | VINOK_FIGURE |
+| step length | 38 clocks, the comparator powered for 32 |
+| decisions | three rounds of four, at +0.5, -0.5, +1.5 and -1.5 LSB, after an auto-zero each |
+| code step | 0.5 LSB (about 1.3 mV at VOUT); 1 LSB when all three decisions at 1.5 LSB agree as well |
+| added supply current | ADDED_FIGURE |
+
+In RUN the code is {TRIM[4:0], inverted HALF}, so code 32 is zero shift and every step of one
+moves the input by +0.5 LSB, the mid-scale carry included. TRIM[4:0] follows the steps.
+
+```
+clock    0   4   8   12  16  20  24  28  32  36
+RCEN     ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______
+RAZ      ‾‾‾‾\_______/‾\_______/‾\____________________
+STROBE   _____/\/\/\/\___/\/\/\/\___/\/\/\/\_________
+LL,VINOK ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾  (a fall anywhere aborts the step)
+code     ====================================X=====
+```
+
+A fall of LL or VINOK at any point of a step, EN low, a supply below the monitor's trip or a
+stopped clock leave the code unchanged, and READY as the enable sequence sets it. A load above the
+light-load threshold therefore holds the code, and a sag of VIN to 1.35 V for as long as 1 s
+leaves it unchanged.
 
 ## Electrical characteristics
 

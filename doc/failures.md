@@ -547,3 +547,28 @@ The first build of `layout/ea.tcl` failed DRC on four rule groups in `signoff ru
     the centre's sigma is 0.045 mV at fast_hot (0.144 mV at 3 sigma) and the delay 69 ns at
     slow_cold. Latch PMOS at 4 by 4 um as well raised the supply current by 6 uA and moved the trips
     by 0.45 mV, so the PMOS stayed at 1 by 1 um.
+- **The mid-scale borrow kicked VOUT by 12 to 17 mV.** Code 32 to 31 in RUN moved VOUT by 11.98 mV
+  at tt and 16.7 mV at fast_hot (31 to 32: 1.4 to 3.6 mV). Two charges land on V1: every DAC cell
+  node that changes side moves by about 110 mV, the V1 to VD difference, taking its charge from VD
+  (which the ea's mirror turns into a deficit on V1) or dumping it into V1; and every trim line
+  couples about 4.4 fF into V1 or VD and swings the whole of VIN. On the borrow four lines set and
+  one clears, so the line charge adds to the cells' (about 7 x 4.4 fF x VIN); on the carry it
+  cancels them. Shifter outputs made to make before they break changed 11.98 to 11.2 mV, and
+  slowing T4 alone with an RC made it worse (16.8 mV), because V1 then lacks the lower cells'
+  current for the whole ramp. The controller cannot help, because its smallest skew is a 1 us clock,
+  about four times the charge to correct. Fix: a trim-line cell between the up shifters and the
+  DAC. The set lines ramp over about 300 ns from copies of the DAC unit, and on a clear the MSB's
+  cell stays on VD for about 220 ns, which takes the charge back as it arrives. The borrow now
+  moves VOUT by 1.41 to 1.54 mV over the corners (the 0.5 LSB step itself included), and at most
+  2.27 mV over 24 mismatch samples of the ldo_core bench. In CAL the slowest edge ends within
+  330 ns, inside the 1 us V1 reset, and the search keeps the same code. The quiescent current
+  rises by 0.85 uA.
+- **A line edge at 2 mA aborted a tracking step.** With the load at 2 mA, just under the light-load
+  threshold, VIN's fall from 3.3 to 2.5 V in 1 us took LL low and aborted step 9 of recal_steps.
+  The line transient's own load is 1 mA, so the bench's line edges now run at 1 mA; the step to
+  2 mA keeps its own edge.
+- **The carry bench read the error injection as the carry.** At slow_cold the steps start 4 us later,
+  so the injected error's fall at 232 us landed inside the 5 us window after the 31 to 32 carry and
+  read as 6.28 mV. It now falls at 236 us. The abort's error rose only 0.9 us before the step it
+  tests, so the loop had not settled (-0.09 mV against 0.9 mV); it now rises after step 4's last
+  strobe.
