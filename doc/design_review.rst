@@ -278,7 +278,7 @@ the run that covers it. Where that run still misses, the miss is listed in ``sig
      - Three rounds 10 us apart, all six decisions in agreement, and a sticky LL and VINOK latch read
        after the last strobe.
      - Rows ``recal_edges`` and ``recal_edges_steps`` (edges 0.5 to 4 us before strobes on the
-       whole regulator), ``recal_abort``; the logic bench's random edges over 200 steps (row
+       whole regulator, at tt), ``recal_abort`` (tt and slow_cold); the logic bench's random edges over 200 steps (row
        ``logic_bench``) and over 10,000 steps in ``make logic-long`` outside CI.
    * - 30
      - A sag of VIN to 1.35 V starves a PMOS-input comparator, whose decisions then walk the code.
@@ -305,8 +305,12 @@ the run that covers it. Where that run still misses, the miss is listed in ``sig
      - With HALF as a plain lowest bit a step moves -0.5 and +1.5 LSB in turn.
      - serious
      - The RUN code is {TRIM, inverted HALF}: code 32 is zero shift and every step is +0.5 LSB.
-     - Rows ``recal_carry_up`` and ``recal_carry_down`` across 31 and 32 on the whole regulator;
-       ``ctrl_recal_*`` in d_cosim; the logic bench's boundary sweeps.
+     - Rows ``recal_carry_up`` and ``recal_carry_down`` across 31 and 32 on ldo_core through the
+       shifters and the trim lines at every corner, and ``recal_carry_loop_up`` and
+       ``recal_carry_loop_down`` on the whole regulator at tt and slow_cold; ``ctrl_recal_*`` in
+       d_cosim; the logic bench's boundary sweeps. The borrow from 32 to 31 first kicked VOUT by 12
+       to 17 mV, which the trim-line cell ``trim_edge`` removed (Design failures, Light-load
+       recalibration).
    * - 35
      - Model rows written as levels pass a model that overshoots twice as far, and a row on the whole
        deviation fails the clean design.

@@ -231,7 +231,11 @@ dd8b9c5, with 146 cases and no failure.
 
 `make logic-long` runs what does not fit in CI at the product period of 65,536 clocks: a 1 s sag
 of VIN to 1.35 V at light load, a drift over 20 product periods, and 10,000 steps of random edges
-at the bench period. LOGIC_LONG_RESULT
+at the bench period. Its run on dd8b9c5 (`make logic-long`, one core beside other work) passed all
+three: the 1 s sag at 1.35 V completed 3 steps outside it, started none in it, and left code 33 and
+VOUT at 1.2003 V (181 s); the drift of 5 mV over 20 product periods moved the code from 33 to 41
+in 19 steps (216 s); and 10,000 steps with 9,687 line and 9,672 load edges, 15,519 of them inside
+a step, moved no code (5,359 s).
 
 ## Real-number model
 
@@ -254,25 +258,23 @@ The model bench (`model/bench.tcl`, bench `model`) fits the parameters at each c
 runs through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: the pass device's DC sweep, an AC run of
 the loop's blocks for the gate transfer and the node capacitances, a transient of the driver with
 parabolic and slow output falls for the detectors, a fall whose slope grows slowly for the fall
-detector's onset, and held steps for the slew limits, the DAC's
-shift, the soft-start's time constant, the bias start, the monitor's trips, the PSR at 1 kHz and
-the supply current. It writes them into its run folder, runs the model in Icarus on the load step
-of `loadstep`, simulates that load step on the transistors itself, and prints both undershoots.
+detector's onset, a release for the rise detector and the gate's capacitance against VSG, and held
+steps for the slew limits, the DAC's shift, the soft-start's time constant, the bias start, the
+monitor's trips, the PSR at 1 kHz and the supply current. The tracking mode's parameters come from
+the benches of its own blocks at the same corner: the light-load flag's thresholds and delay
+(`llsense_tb`), the supply flag's trips (`vinok_tb`), and the residual comparator's window, offset
+and noise (`rcomp_error`, `rcomp_noise`). The bench writes the parameters into its run folder,
+runs the model in Icarus on the load step of `loadstep`, simulates that load step on the
+transistors itself, and prints the undershoot, the overshoot at the release and the dip after it,
+each in mV from VOUT before the edge, for both.
 
-| corner | transistors | model | error |
-|---|---|---|---|
-| tt | 148.5 mV | 147.7 mV | 0.53 % |
-| slow_cold | 158.0 mV | 173.4 mV | 9.75 % |
-| fast_hot | 154.3 mV | 153.7 mV | 0.43 % |
+MODEL_TABLE
 
 The fall detector's dead zone is the slope at which its diode node turns on under a slowly
-steepening fall, and only its gain, lag and limit are fitted; Design failures, section Model,
-records the five attempts that led there. At slow_cold the transistors' worst point is the dip at
-the end of the load ramp, and the model stays 9.75 % deeper there, within the 15 % limit and above
-the 5 % aimed at. The model's overshoot when the load is released is larger than the
-transistors' (1.48 against 1.34 V at tt and 1.63 against 1.34 V at fast_hot in the CI run of
-a5531fb), and so is the dip that follows it (1.09 against 1.13 V at tt, `make plots` run of the
-datasheet's load-step curve); no row judges either.
+steepening fall, and only its gain, lag and limit are fitted; where the node does not turn on
+within the onset run, as with the buffer slip among the planted faults, the dead zone is taken at
+the run's top slope and the bench prints that it did. Design failures, section Model, records the
+attempts that led there.
 
 `make offset-sweep` runs the model's calibration over input offsets from -19 to +19 LSB in steps
 of 0.05 LSB and writes `doc/offset_sweep.csv` (generated, with its generator named in its first
@@ -283,15 +285,16 @@ beyond the span, and the residual within the span stayed within half an LSB.
 
 | fault | patch | caught by |
 |---|---|---|
-| reversed trim DAC, in the schematic and the layout alike | `tests/faults/reversed_dac.patch` | rows `trim_span_up` and `trim_span_down` |
+| reversed trim DAC, in the schematic and the layout alike | `tests/faults/reversed_dac.patch` | rows `trim_span_up` and `trim_span_down` (FAULT_DAC) |
 | Cc landed on V1 instead of VX in the drawn ea | `tests/faults/cc_on_v1.patch` | LVS of `signoff/ea.toml` |
-| the search inverts its keep rule for trim bit 2 | `tests/faults/search_wrong_bit.patch` | row `logic_bench` |
-| the fall detector's output mirror at half its diode instead of twice | `tests/faults/buffer_mirror.patch` | row `load_step` (388 to 422 mV against 200 mV in the run that chose it, 383 to 417 mV in the CI run of a5531fb) |
+| the search inverts its keep rule for trim bit 2 | `tests/faults/search_wrong_bit.patch` | row `ctrl_trim`, the controller in d_cosim (FAULT_SEARCH) |
+| the fall detector's output mirror at half its diode instead of twice | `tests/faults/buffer_mirror.patch` | row `load_step` (FAULT_BUFFER), and through the model, whose block runs follow the slip, row `model_deviation` (FAULT_MODEL) |
+| the tracking step moves the RUN code the wrong way | `tests/faults/step_direction.patch` | row `recal_failures`, the directed test of the tracking step (FAULT_STEP) |
 
-The buffer fault is aimed at the transistor row, because the model's detector parameters are
-fitted from the same driver. With the fault in place the model bench stops instead of following
-it: the fall detector's diode node no longer turns on within the onset run's slopes, so
-`model_undershoot` gets no value (a `signoff sim` of the model bench on a patched copy).
+Each patch says in its first lines that it is a deliberate test bug; signoff applies it to a copy
+of the project. The buffer slip is given twice, once for each row, so that each catch is judged.
+The model bench finishes on the slipped driver: where a detector does not turn on within its
+onset run, its dead zone is taken at the run's top slope, and the bench says so.
 
 ## Tools
 
@@ -318,7 +321,8 @@ The project needs these tools on the machine:
     make layout-png      # doc/ea_layout.png from the built layout
     make crossings       # block benches at the specification's crossings, outside CI
     make crossings-core  # the loop benches at the same crossings, outside CI
-    make logic           # the logic bench around the model, about 2 minutes
+    make logic           # the logic bench around the model, about 5 minutes
+    make logic-long      # tracking at the product period: 1 s sag, 20-period drift, 10,000 random steps
     make reset           # the reset test of the controller
     make flow            # the controller through the stock OpenROAD flow into build/flow
     make plots           # the datasheet's curves into doc/plots, about 25 minutes
@@ -328,9 +332,12 @@ The project needs these tools on the machine:
 Every project check (block benches, supply-order runs, the calibration step, the controller in
 d_cosim, the driver's line transient, gate loop and light-load step, the logic bench and the reset
 test) is a `[[bench]]` with its own
-row in `signoff/thuvel.toml`, so signoff runs and judges it. `tclsh tests/run_all.tcl` runs only the
-search test of the RTL and ends with a plain 'N passed, N failed' line. The crossings are recorded
-in `doc/crossings.md`.
+row in `signoff/thuvel.toml`, so signoff runs and judges it. `tclsh tests/run_all.tcl` runs the
+search test of the RTL and the tests of the project's own measurement scripts (the calibration
+bench's boundary search, the model's fit, the flow's report reading and the offsets picture's
+reader), each with a known answer, both orders where a worst is picked, and missing or garbled
+input that must fail; it ends with a plain 'N passed, N failed' line (58 passed, 0 failed on
+0df6033). The crossings are recorded in `doc/crossings.md`.
 
 ## CI time
 
@@ -359,13 +366,13 @@ transients) are listed first of the project's own rows.
 | folder | contents |
 |---|---|
 | `spice/` | one subcircuit a leaf block; `ldo_core.sp` and `thuvel.sp` are the parents; `ctrl_cosim.sp` holds the d_cosim instance and its bridges |
-| `layout/` | `ea.tcl`, the Magic script of the drawn ea, with its EXTBlock and picture helpers |
-| `rtl/` | `thuvel_ctrl.sv`, the sequencer and search, and its co-simulation wrapper |
+| `layout/` | `ea.tcl`, the Magic script of the drawn ea, with its EXTBlock and picture helpers, and `shorted.tcl`, which drops the dummies whose terminals share one net from the extracted netlist that the loop benches simulate |
+| `rtl/` | `thuvel_ctrl.sv`, the sequencer, search and tracking step, and its co-simulation wrapper |
 | `model/` | the real-number model, its bench with the block decks in `blocks/`, its load-step and offset-sweep testbenches, and the typical parameters |
 | `flow/` | the controller's stock-flow configuration, constraints and script |
-| `benches/` | one ngspice deck a bench; `supply/` holds the supply-order runs, `calibration/` the calibration command bench |
-| `signoff/` | the two configurations, the locked limits and the pending list |
-| `tests/` | the search test, the logic bench, the reset test and their shared Icarus runner, the planted faults, the crossings configuration and the listed misses |
+| `benches/` | one ngspice deck a bench; `supply/` holds the supply-order runs, `calibration/` the calibration command bench, `recal/` the tracking benches on the whole regulator and the carry on ldo_core |
+| `signoff/` | the configurations, the locked limits and the pending list |
+| `tests/` | the search test, the tracking step's directed test (`recal/`), the logic bench, the reset test and their shared Icarus runner, the tests of the project's measurement scripts (`scripts/`, `cases/`), the planted faults and the crossings configuration |
 | `doc/` | the datasheet and its curves in `plots/`, the design review, the design failures, the crossings, the offset sweep and the layout picture |
 | `mk/` | make fragments for the controller library, the layout, the flow, the logic benches, the plots and the model |
 
