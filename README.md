@@ -70,7 +70,9 @@ closes (design review, cases 17 and 18), and RAMP was shortened to keep the enab
 ## Tracking in RUN
 
 The trim is found at enable, at that moment's temperature and supply, and it drifts afterwards
-(DRIFT_FIGURE).
+(row `drift_cold_to_hot`: with the code that the search keeps at -20 C, the residual offset at
+85 C lies between -0.75 and +1.18 mV at 3 sigma over 20 samples at tt, against the 0.55 mV that
+half an LSB leaves at the calibration's own temperature).
 So in RUN the controller makes a tracking step every 65,536 clocks (65.5 ms at 1 MHz, RTL
 parameter `RECAL_PERIOD`), while the load is light and the supply is good. A step never opens the
 loop. It compares FB with REFI at the error amplifier's gates in a residual comparator and moves
@@ -80,7 +82,7 @@ the code by half an LSB when every decision agrees.
 |---|---|---|
 | `llsense` | 1:5000 copy of the pass device against a threshold sink; LL is high below 2.3 to 3.7 mA of load, with 34 to 38 % hysteresis | 0.22 to 0.35 uA |
 | `vinok` | second output of the supply monitor at the operating minimum (VIN 1.67 to 1.71 V rising); gates the steps and never resets the controller | 0.04 to 0.21 uA |
-| `rcomp` | auto-zeroed preamp and latch, FB against REFI, thresholds at +-0.5 and +-1.5 LSB set by steering DAC-unit cells, powered only in a step | 6 to 11 uA in a step, 6 nA off |
+| `rcomp` | auto-zeroed preamp and latch, FB against REFI, thresholds at +-0.5 and +-1.5 LSB set by steering DAC-unit cells, powered only in a step | 5.0 to 9.7 uA in a step, 5 to 7 nA off |
 | controller | period counter, step clocks, a sticky latch of LL and VINOK, and the 6-bit RUN code | - |
 
 In RUN the code is {TRIM[4:0], inverted HALF}. The half cell shifts the input the opposite way to a
@@ -118,52 +120,91 @@ edge during one pair of decisions cannot move it.
 
 ## Results
 
-Figures come from `signoff run` on every configuration in `signoff/`, made by `.ci/run` on a clean
-clone of commit a5531fb (SIGNOFF PASS for `signoff/ea.toml` and for `signoff/thuvel.toml`, each
-of the five planted faults caught, the pending list empty). The ea is simulated
-from its drawn layout's extracted netlist in every bench that holds it (enable, trimdac,
-offset_raw, stab, stab_vg, psr, loadstep, linetran, smallstep, dropout, iq, rest, ioff, ground,
-regulation, noise, the model bench, the supply-order runs and the calibration step); every other
-block is its schematic with estimated wire loads. The typical column is tt (2.5 V, 27 C). The worst
-column is the worst over tt, slow_cold (ss, 1.8 V, -20 C, wcs passives) and fast_hot (ff, 3.3 V,
-85 C, bcs passives), and over 20 fixed-seed mismatch samples where the row has them. The phase
-margin is therefore the specification's "with the amplifier extracted". The datasheet,
-`doc/datasheet.md`, holds the same figures with their minimum, typical and maximum, and the main curves.
+Figures come from `signoff run signoff/thuvel.toml` in `.ci/run` on a clean clone of 0df6033,
+whose spec group ran in full (its faults group was stopped to start the run of 6dcd4ac, which adds
+only the pending entry below and documents). The ea is simulated from its drawn layout's extracted
+netlist in every bench that holds it; every other block is its schematic with estimated wire loads.
+The typical column is tt (2.5 V, 27 C). The worst column is the worst over tt, slow_cold (ss,
+1.8 V, -20 C, wcs passives) and fast_hot (ff, 3.3 V, 85 C, bcs passives), and over 20 fixed-seed
+mismatch samples where the row has them. The datasheet, `doc/datasheet.md`, holds the same
+figures with their minimum, typical and maximum, and the main curves.
 
-| figure | limit | typical (tt) | worst over corners and samples | from |
+| figure | limit | typical (tt) | worst | from |
 |---|---|---|---|---|
-| output after enable, 1 mA | 1.188 to 1.212 V | 1.2011 V | 1.2010 V | extracted ea, `enable` |
-| enable to within 1% | at most 200 us | 109.8 us | 119.9 us (slow_cold) | extracted ea, `enable` |
-| offset after trim, magnitude | at most 1 mV | 0.57 mV (worst of 20 samples) | 0.73 mV (fast_hot sample 4) | extracted ea, `enable`, 20 samples a corner |
-| offset before trim, 3 sigma about the mean | reported | -2.31 / +2.72 mV | -2.31 / +2.79 mV | extracted ea, `offset_raw`, 20 samples a corner |
-| trim span above / below the zero-shift code | at least 16 mV | 17.09 / 17.09 mV | 16.75 mV (slow_cold) | extracted ea, `trimdac` |
-| phase margin, 100 uA to 50 mA, 0 and 100 pF | at least 45 deg | 53.1 deg | 48.1 deg (fast_hot, 100 uA, 100 pF) | extracted ea, `stab` (Tian at FB) |
-| bias start-up | at most 20 us | 4.5 us | 5.4 us (slow_cold) | schematic, `startup` |
-| dropout at 50 mA, slow and cold | at most 250 mV | | 145.1 mV (slow_cold) | extracted ea, `dropout`, whole regulator in RUN |
-| PSR at 1 kHz, 1 mA, 1.8 to 3.3 V | at least 50 dB | 84.9 dB | 83.9 dB (fast_hot, 1.8 V) | extracted ea, `psr` |
-| PSR at 100 kHz (stretch) | at least 28 dB | 17.6 dB | 15.0 dB (slow_cold, 1.8 V) | extracted ea, `psr`, missed |
-| load step 100 uA to 50 mA and back, 1 us edges | at most 200 mV | 148.5 mV | 158.0 mV (slow_cold, 0 pF) | extracted ea, `loadstep` |
-| load step (stretch) | at most 120 mV | 148.5 mV | 158.0 mV | extracted ea, `loadstep`, missed |
-| quiescent current, 100 uA load, 2.5 V | at most 90 uA | 59.3 uA | | extracted ea, `iq` |
-| model against transistors, undershoot | at most 15 % | 0.53 % (147.7 against 148.5 mV) | 9.75 % (slow_cold, 173.4 against 158.0 mV) | model, `model` (see below) |
-| logic bench and reset test | 0 failures in at least 100 cases, 0 unknown outputs | 0 failures in 104 cases, 0 unknown output bits | | Icarus, `logic` and `reset` |
-| flow: violations, setup and hold slack (slow and fast libraries, 5 % derate) | 0, at least 0 ns, at least 0 ns | 0, 19.64 ns, 0.106 ns | | stock OpenROAD flow, `flow` |
+| output after enable, 1 mA | 1.188 to 1.212 V | 1.2011 V | 1.2012 V (slow_cold) | extracted ea, `enable` |
+| enable to within 1% | at most 200 us | 109.6 us | 119.8 us (slow_cold) | extracted ea, `enable` |
+| offset after trim, magnitude | at most 1 mV |  | 0.740 mV (fast_hot sample 18) | extracted ea, `enable`, 20 samples a corner |
+| offset before trim, 3 sigma about the mean | reported |  | 2.65 mV (fast_hot, 3sigma of 20 samples) | extracted ea, `offset_raw`, 20 samples a corner |
+| trim span above the zero-shift code | at least 16 mV | 17.09 mV | 16.75 mV (slow_cold) | extracted ea, `trimdac` |
+| trim span below the zero-shift code | at least 16 mV | 17.09 mV | 16.75 mV (slow_cold) | extracted ea, `trimdac` |
+| phase margin, 100 uA to 50 mA, 0 and 100 pF | at least 45 deg |  | 48.1 deg (fast_hot cext=100p iload=100u) | extracted ea, `stab` (Tian at FB) |
+| bias start-up | at most 20 us | 4.83 us | 5.72 us (slow_cold) | schematic, `startup` |
+| dropout at 50 mA, slow and cold | at most 250 mV |  | 145.1 mV (slow_cold) | extracted ea, `dropout` |
+| PSR at 1 kHz, 1 mA, 1.8 to 3.3 V | at least 50 dB |  | 83.9 dB (fast_hot vdd=1.8) | extracted ea, `psr` |
+| PSR at 100 kHz (stretch) | at least 28 dB |  | 15.0 dB (slow_cold vdd=1.8) | extracted ea, `psr`, missed |
+| load step 100 uA to 50 mA and back, 1 us edges | at most 200 mV |  | 158.0 mV (slow_cold cext=0) | extracted ea, `loadstep` |
+| load step (stretch) | at most 120 mV |  | 158.0 mV (slow_cold cext=0) | extracted ea, `loadstep`, missed |
+| quiescent current, 100 uA load, 2.5 V, mode built in | at most 90 uA | 60.5 uA | 60.5 uA (tt) | extracted ea, `iq` |
+| model against transistors, undershoot | at most 15 % | 2.52 % | 2.58 % (slow_cold) | model, `model` |
+| logic bench failures | 0 | 0 | 0 (tt) | Icarus, `logic` |
+| logic bench cases | at least 100 | 146 | 146 (tt) | Icarus, `logic` |
+| reset test, unknown output bits | 0 | 0 | 0 (tt) | Icarus, `reset` |
+| flow violations | 0 | 0 | 0 (tt) | stock OpenROAD flow, `flow` |
+| flow setup slack, slow and fast, 5 % derate | at least 0 ns | 19.522 ns | 19.522 ns (tt) | stock OpenROAD flow, `flow` |
+| flow hold slack | at least 0 ns | 0.119 ns | 0.119 ns (tt) | stock OpenROAD flow, `flow` |
 
 Rows of the project's own, from the same run:
 
 | figure | limit | typical (tt) | worst | from |
 |---|---|---|---|---|
-| reference disturbance over the enable, 10 kOhm source | at most 5 mV | 2.84 mV | 3.02 mV (fast_hot) | extracted ea, `enable` |
-| highest output from EN on | at most 1.212 V | 1.2014 V | 1.2016 V (fast_hot) | extracted ea, `enable` |
-| READY at the dropout point | at least 0.9 V | | 1.08 V (slow_cold) | extracted ea, `dropout` |
-| line transient, VIN 1.8 to 3.3 V and back in 1 us, 1 mA | 1.08 to 1.32 V | 1.148 to 1.294 V | 1.146 to 1.297 V | extracted ea, `linetran` |
-| gate-loop margin (Tian at VG), 100 uA to 50 mA, 0 and 100 pF | at least 45 deg | 55.5 deg | 49.3 deg (fast_hot) | extracted ea, `stab_vg` |
-| gate-loop margin at 100 uA, 100 pF, 20 samples | at least 45 deg | 52.3 deg | 46.2 deg (fast_hot) | extracted ea, `stab_vg` |
-| detector rest current on VG, 20 samples | at most 1 uA | | 0.004 uA sink, 0.023 uA source (fast_hot) | extracted ea, `rest` |
-| light-load step, excursions beyond 10% | at most 2 | 2 | 2 | extracted ea, `smallstep` |
-| comparator offset, 3 sigma, 20 samples | -5 to 5 mV | -4.22 / +4.02 mV | -4.34 mV (slow_cold) | schematic, `comp_offset` |
-| calibration step, codes 0.1 LSB either side of a boundary | differ by 1 | 16 / 17 | | extracted ea, `calibration` |
-| supply order (VIN late, VDDD late, EN tied high): VREF while off, highest VOUT | at most 1 mV, 1.212 V | | 0.12 mV, 1.2016 V (fast_hot) | extracted ea, `vin_late`, `vddd_late`, `en_high` |
+| reference disturbance over the enable, 10 kOhm source | at most 5 mV | 2.86 mV | 3.04 mV (fast_hot) | extracted ea, `enable` |
+| highest output from EN on | at most 1.212 V | 1.2015 V | 1.2016 V (fast_hot) | extracted ea, `enable` |
+| output over 20 samples a corner, divider untrimmed | 1.188 to 1.212 V |  | 1.2024 V (slow_cold sample 1) | extracted ea, `enable` |
+| READY at the dropout point | at least 0.9 V |  | 1.08 V (slow_cold) | extracted ea, `dropout` |
+| line transient low, VIN 1.8 to 3.3 V and back in 1 us, 1 mA | at least 1.08 V | 1.1485 V | 1.1464 V (slow_cold) | extracted ea, `linetran` |
+| line transient high | at most 1.32 V | 1.2932 V | 1.2968 V (slow_cold) | extracted ea, `linetran` |
+| gate-loop margin (Tian at VG) | at least 45 deg |  | 49.2 deg (fast_hot cext=100p iload=100u) | extracted ea, `stab_vg` |
+| gate-loop margin at 100 uA, 100 pF, 20 samples | at least 45 deg |  | 47.3 deg (fast_hot cext=100p iload=100u sample 4) | extracted ea, `stab_vg` |
+| light-load step, excursions beyond 10% | at most 2 |  | 2 (tt cext=100p) | extracted ea, `smallstep` |
+| comparator offset, 3 sigma, 20 samples a corner | -5 to 5 mV |  | -4.34 mV (slow_cold, 3sigma of 20 samples) | schematic, `comp_offset` |
+| model load-step undershoot, model's own | at most 200 mV | 144.8 mV | 162.1 mV (slow_cold) | model, `model` |
+| model overshoot at the release against transistors | at most 15 % | 2.13 % | 2.66 % (slow_cold) | model, `model` |
+| model dip after the release against transistors | at most 15 % | 4.09 % | 6.70 % (slow_cold) | model, `model` |
+
+Rows of the tracking mode, from the same run:
+
+| figure | limit | typical (tt) | worst | from |
+|---|---|---|---|---|
+| light-load threshold, load rising | 1 to 5 mA | 2.93 mA | 2.38 mA (slow_cold) | extracted ea, `llsense_tb` |
+| light-load hysteresis | at least 20 % | 37.2 % | 37.0 % (fast_hot) | extracted ea, `llsense_tb` |
+| light-load flag static current | at most 1 uA | 0.27 uA | 0.35 uA (fast_hot) | extracted ea, `llsense_tb` |
+| VINOK, VIN rising | reported | 1.692 V | 1.708 V (fast_hot) | schematic, `vinok_tb` |
+| current added by the mode, product period | at most 1 uA | 0.39 uA | 0.57 uA (fast_hot) | extracted ea, `mode_current` |
+| residual comparator current in a step | at most 20 uA | 6.9 uA | 9.7 uA (fast_hot) | extracted ea, `mode_current` |
+| residual comparator error after auto-zero, 3 sigma, 20 samples a corner | -0.2 to 0.2 mV |  | -0.244 mV (fast_hot, 3sigma of 20 samples) | schematic, `rcomp_error` |
+| residual comparator noise, 3 sigma (estimate from .noise) | at most 0.22 mV | 0.166 mV | 0.214 mV (fast_hot) | schematic, `rcomp_noise` |
+| residual comparator window | 0.5 to 0.7 LSB | 0.587 LSB | 0.530 LSB (fast_hot) | extracted ea, `rcomp_window` |
+| residual comparator decisions right | 9 of 9 | 9 | 9 (fast_hot) | extracted ea, `rcomp_decide` |
+| residual comparator kickback at VOUT | at most 200 uV | 34 uV | 50 uV (fast_hot) | extracted ea, `rcomp_kick` |
+| VOUT through a quiet step (100 uA, 2 mA) | at most 2 mV | 0.033 mV | 0.033 mV (tt) | extracted ea, `recal_steps`, tt |
+| code moves for edges 0.5 to 4 us before strobes | 0 | 0 | 0 (tt) | extracted ea, `recal_steps`, tt |
+| VOUT for the carry 31 to 32, ldo_core | at most 5 mV | 1.45 mV | 3.18 mV (fast_hot) | extracted ea, `carry_core` |
+| VOUT for the borrow 32 to 31, ldo_core | at most 5 mV | 1.46 mV | 1.52 mV (fast_hot) | extracted ea, `carry_core` |
+| VOUT for the carry, whole regulator | at most 5 mV | 1.46 mV | 1.46 mV (tt) | extracted ea, `recal_carry`, tt and slow_cold |
+| VOUT for the borrow, whole regulator | at most 5 mV | 1.46 mV | 1.46 mV (tt) | extracted ea, `recal_carry`, tt and slow_cold |
+| full-load step inside a step: code moves | 0 | 0 | 0 (tt) | extracted ea, `recal_carry`, tt and slow_cold |
+| full-load step inside a step: deviation | at most 200 mV | 145.7 mV | 156.7 mV (slow_cold) | extracted ea, `recal_carry`, tt and slow_cold |
+| residual offset after tracking, 20 samples | at most 1 mV |  | 0.845 mV (tt sample 11) | extracted ea, `enable`, tt |
+| injected error | 2.3 to 5.2 mV |  | 2.42 mV (tt sample 7) | extracted ea, `enable`, tt |
+| code moves against it | at least 2 |  | 4 (tt sample 1) | extracted ea, `enable`, tt |
+| drift, code at -20 C read at 85 C, 3 sigma | reported |  | 1.18 mV (tt, 3sigma of 20 samples) | extracted ea, `drift`, tt |
+| drift, code at 85 C read at -20 C, 3 sigma | reported |  | 0.98 mV (tt, 3sigma of 20 samples) | extracted ea, `drift`, tt |
+| tracking step's directed test, failures | 0 of at least 94 | 0 | 0 (tt) | Icarus, `recal` |
+
+`rcomp_error` misses at fast_hot and stands in the pending list (Design failures, Light-load
+recalibration). `recal_steps` runs at tt and the whole-regulator carry and abort at tt and
+slow_cold, each with its reason in `signoff/thuvel.toml`, because CI cannot afford these long
+runs at every corner.
 
 The block benches (comparator, supply monitor, level shifters, soft-start, bias) and the controller in
 d_cosim hold all their rows at every corner; `signoff/thuvel.toml` lists them.
@@ -268,7 +309,16 @@ runs the model in Icarus on the load step of `loadstep`, simulates that load ste
 transistors itself, and prints the undershoot, the overshoot at the release and the dip after it,
 each in mV from VOUT before the edge, for both.
 
-MODEL_TABLE
+| corner | undershoot, transistors / model | overshoot at the release | dip after it | errors |
+|---|---|---|---|---|
+| tt | 148.5 / 144.8 mV | 135.1 / 138.0 mV | 68.8 / 71.6 mV | 2.52, 2.13, 4.09 % |
+| slow_cold | 158.0 / 162.1 mV | 132.8 / 136.4 mV | 61.1 / 57.0 mV | 2.58, 2.66, 6.70 % |
+| fast_hot | 154.4 / 151.5 mV | 142.0 / 144.8 mV | 90.5 / 84.8 mV | 1.88, 1.93, 6.26 % |
+
+The errors are the rows `model_undershoot`, `model_overshoot` and `model_dip` (at most 15 %, aimed
+at 5 %); the model's own undershoot is `model_deviation` (at most 200 mV). The figures are those
+of the CI run of 0df6033; the per-corner mV are from the model bench's log in the local run of
+3b0315c, whose rows read the same.
 
 The fall detector's dead zone is the slope at which its diode node turns on under a slowly
 steepening fall, and only its gain, lag and limit are fitted; where the node does not turn on
@@ -285,14 +335,15 @@ beyond the span, and the residual within the span stayed within half an LSB.
 
 | fault | patch | caught by |
 |---|---|---|
-| reversed trim DAC, in the schematic and the layout alike | `tests/faults/reversed_dac.patch` | rows `trim_span_up` and `trim_span_down` (FAULT_DAC) |
+| reversed trim DAC, in the schematic and the layout alike | `tests/faults/reversed_dac.patch` | rows `trim_span_up` and `trim_span_down` (-16.4 and -18.6 mV at fast_hot against at least 16 mV) |
 | Cc landed on V1 instead of VX in the drawn ea | `tests/faults/cc_on_v1.patch` | LVS of `signoff/ea.toml` |
-| the search inverts its keep rule for trim bit 2 | `tests/faults/search_wrong_bit.patch` | row `ctrl_trim`, the controller in d_cosim (FAULT_SEARCH) |
-| the fall detector's output mirror at half its diode instead of twice | `tests/faults/buffer_mirror.patch` | row `load_step` (FAULT_BUFFER), and through the model, whose block runs follow the slip, row `model_deviation` (FAULT_MODEL) |
-| the tracking step moves the RUN code the wrong way | `tests/faults/step_direction.patch` | row `recal_failures`, the directed test of the tracking step (FAULT_STEP) |
+| the search inverts its keep rule for trim bit 2 | `tests/faults/search_wrong_bit.patch` | row `ctrl_trim`, the controller in d_cosim (kept code 19 against 21) |
+| the fall detector's output mirror at half its diode instead of twice | `tests/faults/buffer_mirror.patch` | row `load_step` (383 to 417 mV against 200 mV), and through the model, whose block runs follow the slip, row `model_deviation` (424 to 484 mV against 200 mV) |
+| the tracking step moves the RUN code the wrong way | `tests/faults/step_direction.patch` | row `recal_failures`, the directed test of the tracking step (113 failed checks) |
 
 Each patch says in its first lines that it is a deliberate test bug; signoff applies it to a copy
-of the project. The buffer slip is given twice, once for each row, so that each catch is judged.
+of the project. The figures are from the faults group of the local `signoff run` of 3b0315c, in
+which all six were caught. The buffer slip is given twice, once for each row, so that each catch is judged.
 The model bench finishes on the slipped driver: where a detector does not turn on within its
 onset run, its dead zone is taken at the run's top slope, and the bench says so.
 
@@ -341,25 +392,26 @@ input that must fail; it ends with a plain 'N passed, N failed' line (58 passed,
 
 ## CI time
 
-`.ci/run` on a clean clone of a5531fb took 23 min 58 s on 8 cores, within the 30 minutes the work
-order asks for. The thuvel configuration's spec group took 1,241 s and its faults 168 s. The run of
-a92cb61, which adds only documents and curves, took 22 min 5 s (1,143 s and 156 s) with every
-figure the same. The run of
-04f839d, the same benches with the inner Miller capacitor at 16.8 pF, took 21 min 11 s (1,097 s
-and 139 s).
+`.ci/run` no longer fits in the 30 minutes asked for. On a clean clone of 0df6033 the thuvel
+configuration's spec group took 2,460 s on 8 cores, against 1,241 s at the release (a5531fb), and
+the faults group took 643 s in the local run of 3b0315c, against 168 s. CI_TOTAL
 
-Two bench changes brought it under 30 minutes from 31 min 31 s (4a25494); Design failures,
-section CI time, has the figures. The whole-circuit benches clock the controller with a
-rail-to-rail sine instead of a square wave, whose four breakpoints a period each restarted
-ngspice's timestep: an enable run at tt now takes 67 s alone instead of 96 s, with the same trim
-codes and offsets. The load step holds each load for 12 us instead of 19 at the same 2 ns step,
-with the same figures. The enable bench's 63 whole-circuit runs, which hold the locked rows for
-the output, the enable time and the trimmed offset over 20 samples at three corners, are still the
-largest part of the run.
+The spec group is bound by its work, not by its order: the runs of the local run of 3b0315c added
+up to 17,165 s of one core, 2,145 s on 8. The tracking mode added about 7,000 s of it:
 
-signoff starts the benches in the order of their rows, the locked rows first, so the single long
-runs (the calibration step, the supply-order runs, the full-load ground current, the driver's
-transients) are listed first of the project's own rows.
+| part | one-core seconds | why |
+|---|---|---|
+| three tracking steps in the enable bench's 21 runs at tt | about 2,800 | `recal_offset` over 20 samples; each step is about 45 s of the whole regulator |
+| the whole regulator's larger netlist in the other 42 enable runs | about 450 | 250 more devices (the comparator, the flags, seven shifters, the trim lines) |
+| `recal_steps` at tt, `recal_carry` at tt and slow_cold | about 1,500 | nine and five steps after a whole enable |
+| the comparator's benches | about 1,700 | `rcomp_error` over 20 samples at three corners, `rcomp_window`, `rcomp_decide`, `rcomp_kick` |
+| `drift`, `mode_current`, the flags, the carry on ldo_core, the model's new block runs | about 800 | |
+
+The faults group grew by the model bench under the buffer slip (three corners) and the directed
+test under the step-direction slip. The long whole-regulator benches already run at fewer corners,
+with their reasons in `signoff/thuvel.toml`. What is left to bring CI back under 30 minutes is
+open (issue 12's closing note): a tracking bench on ldo_core for the 20 samples instead of the
+whole regulator, and the model's fault at one corner.
 
 ## Layout of the repository
 
@@ -378,9 +430,11 @@ transients) are listed first of the project's own rows.
 
 ## Status
 
-The whole specification is built. `signoff run` ends with SIGNOFF PASS for `signoff/ea.toml` and
-for `signoff/thuvel.toml` (CI run of a5531fb): every row is met at the three locked corners, and
-the pending list is empty. The loop's benches meet every row at the four crossings outside the
-locked corners as well, stretch rows aside (Crossings). The stretch rows for the PSR at 100 kHz and the load step are
-missed and gate nothing. The model meets `model_undershoot` at 9.75 % at worst against the 15 %
-limit, above the 5 % aimed at.
+The specification is built, and the light-load recalibration is added. `signoff run` ends with
+SIGNOFF PASS for `signoff/ea.toml` and SIGNOFF OPEN for `signoff/thuvel.toml`: every row is met at
+the three locked corners except `rcomp_error` at fast_hot (-0.244 mV against 0.2 mV), which stands
+in the pending list with the drawn power path (pass, cout, divider) of the next issue. The
+stretch rows for the PSR at 100 kHz and the load step are missed and gate nothing. At the four
+crossings outside the locked corners the loop's and the blocks' benches meet their rows, except
+the borrow from 32 to 31 at ff_hot_low (5.94 mV against 5 mV, Crossings). CI takes longer than 30
+minutes (CI time).

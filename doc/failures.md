@@ -547,6 +547,11 @@ The first build of `layout/ea.tcl` failed DRC on four rule groups in `signoff ru
     the centre's sigma is 0.045 mV at fast_hot (0.144 mV at 3 sigma) and the delay 69 ns at
     slow_cold. Latch PMOS at 4 by 4 um as well raised the supply current by 6 uA and moved the trips
     by 0.45 mV, so the PMOS stayed at 1 by 1 um.
+  - Open: the window cells then went from 1.1 to 1.25 units, so that the window stays above
+    0.5 LSB at fast_hot (0.497 before, 0.530 after), and the CI run of 0df6033 read -0.244 mV at
+    3 sigma at fast_hot against 0.2 mV (0.117 mV at tt). The row stands in the pending list. The
+    two rows pull against each other at fast_hot, where the window is narrowest and the spread
+    widest; a window less dependent on the corner would free both.
 - **The mid-scale borrow kicked VOUT by 12 to 17 mV.** Code 32 to 31 in RUN moved VOUT by 11.98 mV
   at tt and 16.7 mV at fast_hot (31 to 32: 1.4 to 3.6 mV). Two charges land on V1: every DAC cell
   node that changes side moves by about 110 mV, the V1 to VD difference, taking its charge from VD
@@ -572,3 +577,17 @@ The first build of `layout/ea.tcl` failed DRC on four rule groups in `signoff ru
   read as 6.28 mV. It now falls at 236 us. The abort's error rose only 0.9 us before the step it
   tests, so the loop had not settled (-0.09 mV against 0.9 mV); it now rises after step 4's last
   strobe.
+
+## CI time with the tracking mode
+
+- **CI runs over its 30 minutes again.** On a clean clone of 0df6033 the spec group took 2,460 s
+  against 1,241 s at the release, and the faults group 643 s (local run of 3b0315c) against 168 s.
+  The local run's spec runs added up to 17,165 s of one core, 2,145 s on 8, so the group is bound
+  by its work. About 7,000 s of it is the mode: three tracking steps in each of the enable bench's
+  21 runs at tt (about 45 s a step), the whole-regulator `recal_steps` and `recal_carry`, the
+  comparator's benches with 60 mismatch runs of `rcomp_error`, and 250 more devices in every
+  whole-regulator run. Tried: `trtol=15` gave the same codes in the same time (246 s against 238 s
+  at tt); `chgtol=1e-13` halved the time but changed the trim code (15 against 16), so it was
+  dropped. Done: `recal_steps` at tt only, the whole-regulator carry and abort at tt and
+  slow_cold, and the carry itself judged at every corner on ldo_core (15 s a run). Not done: a
+  tracking bench on ldo_core for `recal_offset`'s 20 samples, and the model's fault at one corner.
