@@ -61,7 +61,7 @@ reference moves by at most 5 mV over the whole enable sequence (row `vref_kick`)
 | CAL | 5 x 4 + 1 | SSBYP closed, Cm open, half-LSB cell on; each bit is reset, integrated for 2 us and strobed |
 | SS_RESET | 2 | pass gate held off, V1 at its pass-off side, Css grounded |
 | RAMP | 64 | V1, V2 and VG released together; Css released one clock later and REFI rises with tau near 8.5 us |
-| RUN | - | SSBYP closed, READY high |
+| RUN | - | SSBYP closed, READY high; a tracking step every 65,536 clocks at light load (Tracking in RUN) |
 
 The plan had 24 BIAS clocks and 96 RAMP clocks. BIAS was doubled so REFI has settled when SSBYP
 closes (design review, cases 17 and 18), and RAMP was shortened to keep the enable time near
@@ -394,7 +394,9 @@ input that must fail; it ends with a plain 'N passed, N failed' line (58 passed,
 
 `.ci/run` no longer fits in the 30 minutes asked for. On a clean clone of 0df6033 the thuvel
 configuration's spec group took 2,460 s on 8 cores, against 1,241 s at the release (a5531fb), and
-the faults group took 643 s in the local run of 3b0315c, against 168 s. CI_TOTAL
+the faults group took 643 s in the local run of 3b0315c, against 168 s. The whole `.ci/run` on a clean clone of 6dcd4ac, with an empty HOME, took 50 min 8 s and
+passed: SIGNOFF PASS for ea, SIGNOFF OPEN for thuvel (spec group 2,325 s, faults 646 s, all six
+caught), 58 project tests passed.
 
 The spec group is bound by its work, not by its order: the runs of the local run of 3b0315c added
 up to 17,165 s of one core, 2,145 s on 8. The tracking mode added about 7,000 s of it:

@@ -78,7 +78,7 @@ whatever EN does. So EN may be tied high, VIN may come after EN, and VDDD may co
 | CAL | 21 | five trials of four clocks each: reset, integrate for 2 us, strobe; one clock to end |
 | SS_RESET | 2 | pass gate held off, soft-start capacitor grounded |
 | RAMP | 64 | loop closed; the reference into the loop rises with a time constant near 8 us |
-| RUN | - | READY high |
+| RUN | - | READY high; a tracking step every 65,536 clocks at light load |
 
 EN passes a two-stage synchroniser, so READY rises 138 clock edges after EN (147.5 us in the
 controller's own bench, row `ctrl_ready_time`). The search keeps a trial bit when the comparator
