@@ -11,7 +11,7 @@ extracted (mismatch from the kit's mismatch libraries at fixed seeds). Its findi
 23. Cases 24 and 25 come with the model and the logic bench. After the release one more reviewer
 read the specification and the plan for the light-load recalibration and the drawn power path, with
 the built netlists for facts, and worked cases 26 to 33 by hand; a last reading of the two work
-orders added cases 34 to 38. Case 32 and the divider's own row of case 31 belong to the drawn power
+orders added cases 34 to 38. Case 39 comes from a run of the controller after the mode landed. Case 32 and the divider's own row of case 31 belong to the drawn power
 path, which is not built yet (``signoff/pending``). Each case below was fixed in the plan or the design, or says why not, and the last column names
 the run that covers it. Where that run still misses, the miss is listed in ``signoff/pending``.
 
@@ -331,4 +331,9 @@ the run that covers it. Where that run still misses, the miss is listed in ``sig
      - The logic bench runs a 40-clock period with sag and drift set per period; the product period
        and the 1 s sag run in ``make logic-long`` outside CI.
      - The logic bench's time in the README; the results of ``make logic-long`` in the README.
-
+   * - 39
+     - The documents said a fall of LL or VINOK anywhere in a step aborts it; a fall in clock 36 or
+       37 reaches the step logic after the update.
+     - minor
+     - The documents now say so. That move's decisions were all taken at light load.
+     - The fall at clock 36 in ``tests/recal`` (row ``recal_failures``).

@@ -89,7 +89,8 @@ module thuvel_ctrl #(
 
   // held is armed on the edge that starts a step and cleared at once by any low
   // level of ll or vinok, however short, so a fall between two clock edges that
-  // the synchronisers never sample still aborts the step.
+  // the synchronisers never sample still aborts the step. held_meta delays it by
+  // two clocks, so a fall in clock 36 or 37 arrives after the update.
   logic       held, held_next, held_sync;
   logic [1:0] held_meta;
   logic       flags_raw;

@@ -107,14 +107,15 @@ clock    0   4   8   12  16  20  24  28  32  36
 RCEN     ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______
 RAZ      ‾‾‾‾\_______/‾\_______/‾\____________________
 STROBE   _____/\/\/\/\___/\/\/\/\___/\/\/\/\_________
-LL,VINOK ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾  (a fall anywhere aborts the step)
+LL,VINOK ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾  (a fall up to clock 35 aborts the step)
 code     ====================================X=====
 ```
 
 The code moves up by one when all three decisions at +0.5 LSB find REFI - FB above the threshold,
-and by two when all three at +1.5 LSB do as well; down likewise. A fall of LL or VINOK at any point
-of a step, EN low, RSTB low or a stopped clock leave the code unchanged, and READY as the
-enable sequence sets it. The dead band of 1 LSB and more holds the largest code step, 0.85 LSB at
+and by two when all three at +1.5 LSB do as well; down likewise. A fall of LL or VINOK up to clock 35
+of a step, EN low, a supply below the monitor's trip or a stopped clock leave the code unchanged,
+and READY as the enable sequence sets it. A fall in clock 36 or 37 reaches the step logic after
+the update, so that step's move still lands. The dead band of 1 LSB and more holds the largest code step, 0.85 LSB at
 the carry with its mismatch, so the code cannot limit-cycle at a fixed offset, and a line or load
 edge during one pair of decisions cannot move it.
 

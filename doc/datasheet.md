@@ -112,12 +112,13 @@ clock    0   4   8   12  16  20  24  28  32  36
 RCEN     ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______
 RAZ      ‾‾‾‾\_______/‾\_______/‾\____________________
 STROBE   _____/\/\/\/\___/\/\/\/\___/\/\/\/\_________
-LL,VINOK ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾  (a fall anywhere aborts the step)
+LL,VINOK ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾  (a fall up to clock 35 aborts the step)
 code     ====================================X=====
 ```
 
-A fall of LL or VINOK at any point of a step, EN low, a supply below the monitor's trip or a
-stopped clock leave the code unchanged, and READY as the enable sequence sets it. A load above the
+A fall of LL or VINOK up to clock 35 of a step, EN low, a supply below the monitor's trip or a
+stopped clock leave the code unchanged, and READY as the enable sequence sets it. A fall in clock
+36 or 37 reaches the step logic after the update, so that step's move still lands. A load above the
 light-load threshold therefore holds the code, and in the model a sag of VIN to 1.35 V for 1 s
 left it unchanged (`make logic-long` on dd8b9c5).
 
