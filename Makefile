@@ -4,7 +4,7 @@ CONFIG := signoff/thuvel.toml
 CORNER ?= tt
 BENCHES := enable offset_raw trimdac stab startup dropout psr loadstep iq linetran stab_vg smallstep \
            recal_steps recal_carry llsense_tb vinok_tb mode_current drift rcomp_error rcomp_noise rcomp_window \
-           rcomp_decide rcomp_kick
+           rcomp_decide rcomp_kick decision v1level_tb
 
 include mk/ctrl.mk
 include mk/layout.mk
@@ -45,7 +45,7 @@ CROSSINGS := ss_cold,ff_hot_low,ss_bcs,ff_wcs
 crossings:
 	mkdir -p build
 	set -o pipefail; signoff sim tests/crossings/crossings.toml comp_tb supgood_tb lshift_tb softstart_tb bias_tb startup \
-	  llsense_tb vinok_tb rcomp_noise rcomp_window rcomp_decide rcomp_kick \
+	  llsense_tb vinok_tb rcomp_noise rcomp_window rcomp_decide rcomp_kick v1level_tb \
 	  --corner $(CROSSINGS) -j 2 --out build/crossings | tee build/crossings.log
 
 # the regulation loop's benches at the same crossings, with the drawn ea

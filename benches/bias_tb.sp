@@ -7,7 +7,7 @@ VSUP vin vsup 0
 VREF vref 0 0.5
 RENB enb 0 20k
 
-XDUT vsup 0 vref enb tail unit b2 b3 bc bl bias
+XDUT vsup 0 vref enb tail unit b2 b3 bc bl bv bias
 XLL bl bl 0 0 sg13_hv_nmos w=1u l=8u ng=1
 
 * LOADS

@@ -31,7 +31,7 @@ RSTB stbin strobeb 1k
 
 * DECISIONS
 * Instance A has its own supply for the current figures.
-* V1 - VD is +2 mV for the strobes at 2 and 3 us and -2 mV for those at 4 and 5 us, at three common modes.
+* V1 - VR is +2 mV for the strobes at 2 and 3 us and -2 mV for those at 4 and 5 us, at three common modes.
 VA va 0 pwl(0 {vcm+2m} 3.9u {vcm+2m} 3.91u {vcm-2m})
 VAD vad 0 {vcm}
 XA vina 0 va vad strobe outa enb ibias_a comp
@@ -46,14 +46,14 @@ XH vin 0 vh vhd strobe outh enb ibias_h comp
 XDH vin vddd 0 outh outdh lshift_dn
 
 * OFFSET
-* V1 - VD ramps from -8 mV at 0.5 mV/us, so each strobe decides 0.5 mV above the one before.
+* V1 - VR ramps from -8 mV at 0.5 mV/us, so each strobe decides 0.5 mV above the one before.
 VB vb 0 pwl(0 {vcm-8m} 2u {vcm-8m} 36u {vcm+9m})
 VBD vbd 0 {vcm}
 XB vin 0 vb vbd strobeb outb enb ibias_b comp
 XDB vin vddd 0 outb outdb lshift_dn
 
 * KICKBACK
-* V1 is a 0.5 pF node behind 1 G, VD a 0.2 pF node behind 100 k, both at the common mode. As in CAL,
+* V1 is a 0.5 pF node behind 1 G, VR a 0.2 pF node behind 100 k, both at the common mode. As in CAL,
 * V1 is reset to the common mode after the comparator is enabled and released 0.1 us before the strobe.
 VC vc 0 {vcm}
 RC1 vc v1c 1G

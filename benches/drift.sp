@@ -5,13 +5,14 @@ drift: trim code found at one end of the temperature range, residual offset at t
 VIN vin 0 {vdd}
 VREFS vrefs 0 0.5
 RREF vrefs vref 10k
-XC vin 0 vout fb fb vref vref v1 vd t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb cal calb v1rst v1rstb v1holdb passoff passon enb ibc iunit ll ldo_core
+XC vin 0 vout fb fb vref vref v1 vd vr t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb cal calb v1rst v1rstb v1holdb passoff passon enb ibc iunit ll ldo_core
 BLOAD vout 0 I=1m*tanh(max(v(vout),0)/0.05)
 
 * TRIAL HOLD
-* In each trial of the search V1 starts from VD, so the sign of the current that holds it there is
-* the way it would integrate, which the comparator reads. The hold opens (1 TOhm) for the closed loop.
-EV1 v1f 0 vd 0 1
+* In each trial of the search V1 starts from the calibration level VR, so the sign of the current
+* that holds it there is the way it would integrate, which the comparator reads. The hold opens
+* (1 TOhm) for the closed loop.
+EV1 v1f 0 vr 0 1
 RV1 v1f v1 {rforce}
 
 .control
@@ -20,7 +21,8 @@ option method=gear reltol=1e-4
 save v(vref) v(xc.xea.ina) v(v1) v(v1f) v(vout)
 
 * Each temperature end in turn calibrates: the search of the controller, bit 4 first, with both
-* inputs on REFI and the half cell on; a bit is kept when V1 would end above VD. The closed loop at
+* inputs on REFI, the half cell on and the pass gate off as in CAL; a bit is kept when V1 would end
+* above VR. The closed loop at
 * the kept code then gives the residual at the same end and at the other. Every op starts a new plot,
 * so the search's state is kept in shell variables.
 foreach t_cal -20 85
@@ -51,6 +53,8 @@ foreach t_cal -20 85
     alterparam rforce = 1
     set trial = "$&trial"
     reset
+    alter EPpassoff gain=1
+    alter EPpasson gain=0
     option temp = $t_cal
     op
     let into_v1 = v(v1f) - v(v1)
@@ -76,11 +80,15 @@ foreach t_cal -20 85
   alterparam hb = 0
   alterparam rforce = 1e12
   reset
+  alter EPpassoff gain=0
+  alter EPpasson gain=1
   option temp = $t_cal
   op
   let residual = (v(vref) - v(xc.xea.ina))*1000
   set residual_$end = "$&residual"
   reset
+  alter EPpassoff gain=0
+  alter EPpasson gain=1
   option temp = $t_other
   op
   let residual = (v(vref) - v(xc.xea.ina))*1000

@@ -1,14 +1,16 @@
 ea_trim: error amplifier with its bias and gain2 load, trim span in a servo loop
 .include $ROOT/spice/bias.sp
 .include $ROOT/spice/gain2.sp
+.include $ROOT/spice/v1level.sp
 .include $ROOT/benches/core_pins.inc
 .param b0=0 b1=0 b2=0 b3=0 b4=1 hb=1 cb=0
 VIN vin 0 {vdd}
 VREFS vrefs 0 0.5
 RREF vrefs vref 10k
-XBIAS vin 0 vref enb itail iunit ib2 ib3 ibc ibl bias
-XEA vin 0 vref fb vout v1 vd itail iunit t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb cal calb v1rst v1rstb v1holdb ea
+XBIAS vin 0 vref enb itail iunit ib2 ib3 ibc ibl ibv bias
+XEA vin 0 vref fb vout v1 vd vr itail iunit t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb cal calb v1rst v1rstb v1holdb ea
 XG2 vin 0 v1 v2 gain2
+XV1L vin 0 vr ibv cal v1level
 RG2 vin v2 100k
 RB2 vin ib2 10k
 RB3 vin ib3 10k
@@ -16,7 +18,7 @@ RBC vin ibc 10k
 RBL vin ibl 10k
 VOUT vout 0 1.2
 
-* bench servo: FB is moved until V1 sits on VD, the balance point that gain2 holds in regulation
+* bench servo: FB is moved until V1 sits on VD, where both load sides see the same drain voltage
 BSERVO fbs 0 V=0.5-200*(v(v1)-v(vd))
 RSERVO fbs fb 10k
 

@@ -6,7 +6,7 @@ linetran: ldo_core at 1 mA, VIN from 1.8 to 3.3 V and back with 1 us edges
 VIN vin 0 pwl(0 1.8 5u 1.8 6u 3.3 25u 3.3 26u 1.8 45u 1.8)
 VREFS vrefs 0 0.5
 RREF vrefs vref 10k
-XC vin 0 vout fb fb vref vref v1 vd t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb cal calb v1rst v1rstb v1holdb passoff passon enb ibc iunit ll ldo_core
+XC vin 0 vout fb fb vref vref v1 vd vr t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb cal calb v1rst v1rstb v1holdb passoff passon enb ibc iunit ll ldo_core
 BLOAD vout 0 I=1m*tanh(max(v(vout),0)/0.05)
 .control
 set num_threads=1

@@ -7,8 +7,8 @@ llsense_tb: light-load flag thresholds, delay and current, in the regulation loo
 VIN vin 0 {vdd}
 VREFS vrefs 0 0.5
 RREF vrefs vref 10k
-XBIAS vin 0 vref enb itail iunit ibias2 ibias3 ibc ibl bias
-XEA vin 0 vref fb vout v1 vd itail iunit t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b
+XBIAS vin 0 vref enb itail iunit ibias2 ibias3 ibc ibl ibv bias
+XEA vin 0 vref fb vout v1 vd vr itail iunit t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b
 + half halfb cal calb v1rst v1rstb v1holdb ea
 XG2 vin 0 v1 v2 gain2
 XBUF vin 0 v1 v2 vg vout ibias3 ibias2 passoff passon buffer
@@ -18,6 +18,7 @@ VMBL ibl iblt 0
 XDUT vinll 0 vg vout iblt ll llsense
 XDIV vout fb 0 divider
 XCOUT vout 0 cout
+XV1L vin 0 vr ibv cal v1level
 RBC vin ibc 10k
 
 * NEXT STAGE

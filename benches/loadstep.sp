@@ -5,7 +5,7 @@ loadstep: ldo_core, 100 uA to 50 mA and back with 1 us edges
 VIN vin 0 {vdd}
 VREFS vrefs 0 0.5
 RREF vrefs vref 10k
-XC vin 0 vout fb fb vref vref v1 vd t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb cal calb v1rst v1rstb v1holdb passoff passon enb ibc iunit ll ldo_core
+XC vin 0 vout fb fb vref vref v1 vd vr t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb cal calb v1rst v1rstb v1holdb passoff passon enb ibc iunit ll ldo_core
 * the output settles within 1 mV some 8 us after each edge at every corner, so 12 us at each
 * load is enough; a 2 ns step over a shorter run keeps the edges as accurate as before
 BLOAD vout 0 I=pwl(time, 0, 100u, 5u, 100u, 6u, 50m, 18u, 50m, 19u, 100u, 1, 100u)*tanh(max(v(vout),0)/0.05)

@@ -10,14 +10,15 @@ VIN vin 0 pwl(0 0 2u {vdd})
 VDDD vddd 0 pwl(0 0 2u {vddd})
 VREFS vrefs 0 pwl(0 0 2u 0.5)
 RREF vrefs vref 10k
-XBIAS vin 0 vref enb itail iunit ibias2 ibias3 ibc ibl bias
-XEA vin 0 vref fb vout v1 vd itail iunit t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b
+XBIAS vin 0 vref enb itail iunit ibias2 ibias3 ibc ibl ibv bias
+XEA vin 0 vref fb vout v1 vd vr itail iunit t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b
 + half halfb cal calb v1rst v1rstb v1holdb ea
 XG2 vin 0 v1 v2 gain2
 XBUF vin 0 v1 v2 vg vout ibias3 ibias2 passoff passon buffer
 XPASS vin vg vout pass
 XDIV vout fb 0 divider
 XCOUT vout 0 cout
+XV1L vin 0 vr ibv cal v1level
 BLOAD vout 0 I=100u*tanh(max(v(vout),0)/0.05)
 
 * LIGHT-LOAD FLAG AND ITS BIAS OUTPUT
@@ -33,7 +34,7 @@ XOK vin_ok 0 vref tapok bp vinok vinok
 * COMPARATORS
 * comp is powered down as in RUN on IBIASC; the residual comparator, which biases itself, is
 * powered from 100 to 120 us with its auto-zero on, for its current during a step.
-XCMP vin 0 v1 vd strobe cmp calb ibc comp
+XCMP vin 0 v1 vr strobe cmp calb ibc comp
 VMRC vin vin_rc 0
 XRC vin_rc 0 fb vref iunit raz razb rup rupb rwide rwideb strobe rcmp rcenb rcomp
 

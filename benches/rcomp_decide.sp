@@ -17,10 +17,10 @@ VFREE pfree 0 {vdd}
 RFREE pfree ssfree 1k
 XSS vin 0 vref refi ssgnd ssfree ssbyp softstart
 EVD refiea refi vdx 0 1
-XC vin 0 vout fb fb refiea vref v1 vd t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb cal calb v1rst v1rstb
+XC vin 0 vout fb fb refiea vref v1 vd vr t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb cal calb v1rst v1rstb
 + v1holdb passoff passon enb ibc iunit ll ldo_core
 BLOAD vout 0 I=100u*tanh(max(v(vout),0)/0.05)
-XCMP vin 0 v1 vd sth cmp calb ibc comp
+XCMP vin 0 v1 vr sth cmp calb ibc comp
 
 * CONTROLS
 * Three tracking steps from 2, 42 and 82 us, clocked as the controller does

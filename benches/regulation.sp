@@ -5,7 +5,7 @@ regulation: ldo_core line and load regulation at DC
 VIN vin 0 dc {vdd}
 VREFS vrefs 0 0.5
 RREF vrefs vref 10k
-XC vin 0 vout fb fb vref vref v1 vd t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb cal calb v1rst v1rstb v1holdb passoff passon enb ibc iunit ll ldo_core
+XC vin 0 vout fb fb vref vref v1 vd vr t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb cal calb v1rst v1rstb v1holdb passoff passon enb ibc iunit ll ldo_core
 * the load follows VSET in amperes, so a DC sweep can step it
 VSET vset 0 dc 50m
 BLOAD vout 0 I=v(vset)*tanh(max(v(vout),0)/0.05)

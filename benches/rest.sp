@@ -5,7 +5,7 @@ rest: detector currents of ldo_core at rest, 100 uA load
 VIN vin 0 {vdd}
 VREFS vrefs 0 0.5
 RREF vrefs vref 10k
-XC vin 0 vout fb fb vref vref v1 vd t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb cal calb v1rst v1rstb v1holdb passoff passon enb ibc iunit ll ldo_core
+XC vin 0 vout fb fb vref vref v1 vd vr t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb cal calb v1rst v1rstb v1holdb passoff passon enb ibc iunit ll ldo_core
 BLOAD vout 0 I=100u*tanh(max(v(vout),0)/0.05)
 CEXT vout 0 100p
 .control

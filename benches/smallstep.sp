@@ -5,7 +5,7 @@ smallstep: ldo_core at light load, 100 uA to 200 uA and back with 100 ns edges
 VIN vin 0 {vdd}
 VREFS vrefs 0 0.5
 RREF vrefs vref 10k
-XC vin 0 vout fb fb vref vref v1 vd t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb cal calb v1rst v1rstb v1holdb passoff passon enb ibc iunit ll ldo_core
+XC vin 0 vout fb fb vref vref v1 vd vr t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb cal calb v1rst v1rstb v1holdb passoff passon enb ibc iunit ll ldo_core
 BLOAD vout 0 I=pwl(time, 0, 100u, 5u, 100u, 5.1u, 200u, 15u, 200u, 15.1u, 100u, 1, 100u)*tanh(max(v(vout),0)/0.05)
 CEXT vout 0 {cext+1e-18}
 .control

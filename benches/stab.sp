@@ -5,7 +5,7 @@ stab: regulation loop gain by Tian's method at the FB_TAP to FB break
 VIN vin 0 dc {vdd} ac 0
 VREFS vrefs 0 0.5
 RREF vrefs vref 10k
-XC vin 0 vout fbt fb vref vref v1 vd t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb cal calb v1rst v1rstb v1holdb passoff passon enb ibc iunit ll ldo_core
+XC vin 0 vout fbt fb vref vref v1 vd vr t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb cal calb v1rst v1rstb v1holdb passoff passon enb ibc iunit ll ldo_core
 * probe: voltage in series, current into the driving side
 VZ fb fbt dc 0 ac 0
 IZ 0 fbt dc 0 ac 0

@@ -3,10 +3,10 @@ stab_vg: loop gain by Tian's method at the break between the driver output and t
 .param b0=0 b1=0 b2=0 b3=0 b4=1 hb=0 cb=0 iload=1m cext=0
 
 * ldo_core wired as in spice/ldo_core.sp, with the gate net split into VGD (buffer) and VGP (pass)
-.subckt ldo_core_vg VIN VSS VOUT FB_TAP FB REFI VREF V1 VD T0 T1 T2 T3 T4 T0B T1B T2B T3B T4B
+.subckt ldo_core_vg VIN VSS VOUT FB_TAP FB REFI VREF V1 VD VR T0 T1 T2 T3 T4 T0B T1B T2B T3B T4B
 + HALF HALFB CAL CALB V1RST V1RSTB V1HOLDB PASSOFF PASSON ENB IBIASC IUNIT LL VGD VGP
-XBIAS VIN VSS VREF ENB ITAIL IUNIT IBIAS2 IBIAS3 IBIASC IBIASL bias
-XEA VIN VSS REFI FB VOUT V1 VD ITAIL IUNIT T0 T1 T2 T3 T4 T0B T1B T2B T3B T4B
+XBIAS VIN VSS VREF ENB ITAIL IUNIT IBIAS2 IBIAS3 IBIASC IBIASL IBIASV bias
+XEA VIN VSS REFI FB VOUT V1 VD VR ITAIL IUNIT T0 T1 T2 T3 T4 T0B T1B T2B T3B T4B
 + HALF HALFB CAL CALB V1RST V1RSTB V1HOLDB ea
 XG2 VIN VSS V1 V2 gain2
 XBUF VIN VSS V1 V2 VGD VOUT IBIAS3 IBIAS2 PASSOFF PASSON buffer
@@ -14,12 +14,13 @@ XPASS VIN VGP VOUT pass
 XLL VIN VSS VGP VOUT IBIASL LL llsense
 XDIV VOUT FB_TAP VSS divider
 XCOUT VOUT VSS cout
+XV1L VIN VSS VR IBIASV CAL v1level
 .ends ldo_core_vg
 
 VIN vin 0 dc {vdd} ac 0
 VREFS vrefs 0 0.5
 RREF vrefs vref 10k
-XC vin 0 vout fb fb vref vref v1 vd t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb cal calb v1rst v1rstb v1holdb passoff passon enb ibc iunit ll vgd vgp ldo_core_vg
+XC vin 0 vout fb fb vref vref v1 vd vr t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb cal calb v1rst v1rstb v1holdb passoff passon enb ibc iunit ll vgd vgp ldo_core_vg
 * probe: voltage in series, current into the driving side
 VZ vgp vgd dc 0 ac 0
 IZ 0 vgd dc 0 ac 0

@@ -13,7 +13,7 @@ RENBRAMP enbramp 0 20k
 
 * ENABLED AT 120 US
 VSUP vin vsup 0
-XDUT vsup 0 vref enb tail unit b2 b3 bc bl bias
+XDUT vsup 0 vref enb tail unit b2 b3 bc bl bv bias
 XLL bl bl 0 0 sg13_hv_nmos w=1u l=8u ng=1
 XLT ltail ltail vin vin sg13_hv_pmos w=2u l=4u ng=1
 VMT ltail tail 0
@@ -27,7 +27,7 @@ VMC bc lc 0
 XLC lc lc 0 0 sg13_hv_nmos w=2u l=2u ng=1
 
 * ENABLED THROUGHOUT THE RAMP
-XRAMP vin 0 vref enbramp rtail runit rb2 rb3 rbc rbl bias
+XRAMP vin 0 vref enbramp rtail runit rb2 rb3 rbc rbl rbv bias
 XLRL rbl rbl 0 0 sg13_hv_nmos w=1u l=8u ng=1
 XLRT lrtail lrtail vin vin sg13_hv_pmos w=2u l=4u ng=1
 VMRT lrtail rtail 0

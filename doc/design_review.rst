@@ -11,7 +11,7 @@ extracted (mismatch from the kit's mismatch libraries at fixed seeds). Its findi
 23. Cases 24 and 25 come with the model and the logic bench. After the release one more reviewer
 read the specification and the plan for the light-load recalibration and the drawn power path, with
 the built netlists for facts, and worked cases 26 to 33 by hand; a last reading of the two work
-orders added cases 34 to 38. Case 39 comes from a run of the controller after the mode landed. Case 32 and the divider's own row of case 31 belong to the drawn power
+orders added cases 34 to 38. Cases 39 and 40 come from runs after the mode landed. Case 32 and the divider's own row of case 31 belong to the drawn power
 path, which is not built yet (``signoff/pending``). Each case below was fixed in the plan or the design, or says why not, and the last column names
 the run that covers it. Where that run still misses, the miss is listed in ``signoff/pending``.
 
@@ -62,10 +62,11 @@ the run that covers it. Where that run still misses, the miss is listed in ``sig
        and 1.5 LSB.
      - serious
      - The half cell shifts opposite to a code step; the zero shift is code 16 with the half cell
-       on, so the residual stays within 0.5 LSB.
+       on, so the residual stays within the code step beside the decision, 0.5 LSB nominally (case
+       40 beside the mid-scale carry).
      - The search test in ``tests/search`` sweeps the offset over +-16 LSB in 0.05 LSB steps; the
        logic bench runs the model at eight code boundaries and 0.01 LSB either side of each (row
-       ``logic_bench``); ``enable`` with 20 samples.
+       ``logic_bench``); ``enable`` with 20 samples; ``offset_decision``.
    * - 6
      - EN before VIN lets calibration run at a VIN too low to decide; VIN before VDDD leaves every
        level shifter with both outputs high and shorts VREF; EN tied high starts the logic unknown.
@@ -166,7 +167,7 @@ the run that covers it. Where that run still misses, the miss is listed in ``sig
        Css still 25 to 70 mV short took their charge from VREF, which fell to 0.424 V through its
        10 k at tt.
      - serious
-     - The input switch selects REFI from the start of BIAS, V1 sits on VD in BIAS so the pair's
+     - The input switch selects REFI from the start of BIAS, V1 sits on its calibration level in BIAS so the pair's
        tail is at its working level, BIAS is 48 clocks so REFI has settled when SSBYP closes, and a
        20 pF decoupling capacitor sits on the VREF pin.
      - Row ``vref_kick`` (``enable.vref_dev_mv`` at most 5 mV at every corner).
@@ -337,3 +338,9 @@ the run that covers it. Where that run still misses, the miss is listed in ``sig
      - minor
      - The documents now say so. That move's decisions were all taken at light load.
      - The fall at clock 36 in ``tests/recal`` (row ``recal_failures``).
+   * - 40
+     - V1 reset to VD sat up to 123 mV above its RUN level, so the calibration decided up to
+       0.28 mV off balance, leaving 1.02 mV beside the longest mid-scale step.
+     - serious
+     - V1 resets to a copy of gain2's input.
+     - Row ``offset_decision``.

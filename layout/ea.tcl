@@ -172,7 +172,7 @@ foreach {part half} {BA 0 TB 0 TA 0 BB 0 BB 1 TA 1 TB 1 BA 1} {
 mos XDUM_L1 nmos 0 4 6 VSS VSS VSS VSS
 mos XSF nmos 3 1 0.45 INA CALB FB VSS
 mos XSR nmos 0 1 0.45 INA CAL REFI VSS
-mos XSRS nmos 0 0.6 0.45 V1 V1RST VD VSS
+mos XSRS nmos 0 0.6 0.45 V1 V1RST VR VSS
 mos XSRD nmos 0 0.3 0.45 V1 V1RSTB V1 VSS
 channel
 
@@ -203,7 +203,7 @@ channel
 # Left of the trunks. Top plates are joined by a TopMetal1 bar over the top edge of each cap,
 # bottom plates by a Metal5 bar over its bottom edge, since the generator's plate tabs end
 # at different heights. Both bars run right to their nets' trunks.
-set ports {VIN VSS REFI FB VOUT V1 VD ITAIL IUNIT T0 T1 T2 T3 T4 T0B T1B T2B T3B T4B
+set ports {VIN VSS REFI FB VOUT V1 VD VR ITAIL IUNIT T0 T1 T2 T3 T4 T0B T1B T2B T3B T4B
            HALF HALFB CAL CALB V1RST V1RSTB V1HOLDB}
 set trunk_nets {}
 set seen {}

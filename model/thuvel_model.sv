@@ -304,7 +304,8 @@ module thuvel_model #(
   always @* residual = offset - dac_shift(code, a_half);
 
   // COMPARATOR
-  // V1 ends above VD when the residual is positive; the decision is latched at STROBE.
+  // V1 ends above VR, its RUN level, when the residual is positive; the decision is latched
+  // at STROBE.
   always @(posedge strobe or negedge bias_ok)
     if (!bias_ok || !a_cal) comp <= 1'b0;
     else                    comp <= #10 (residual + comp_offset > 0.0);

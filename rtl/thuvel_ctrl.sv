@@ -311,8 +311,8 @@ module thuvel_ctrl #(
     case (state_next)
       // The ea's inputs go to REFI already here, so their gates charge with Css
       // through Rss, and REFI is within a few mV of VREF when SSBYP closes in CAL.
-      // V1 sits on VD rather than on its pass-off side, so the pair's tail is at
-      // its working level before the search and does not kick REFI when CAL starts.
+      // V1 sits on its calibration level rather than on its pass-off side, so the pair's
+      // tail is at its working level before the search and does not kick REFI when CAL starts.
       BIAS: begin
         biason_next = 1'b1;
         v1rst_next  = 1'b1;

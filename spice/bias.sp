@@ -1,5 +1,5 @@
 * bias generator
-.subckt bias VIN VSS VREF ENB ITAIL IUNIT IBIAS2 IBIAS3 IBIASC IBIASL
+.subckt bias VIN VSS VREF ENB ITAIL IUNIT IBIAS2 IBIAS3 IBIASC IBIASL IBIASV
 
 * Every current source is a self-cascode: a long lower device under an upper one of 16x
 * (NMOS) or 40x (PMOS) its W/L, on the same gate. The lower device sits near 0.1 V, so the
@@ -39,6 +39,8 @@ XBCL bc VP VIN VIN sg13_hv_pmos w=8u l=4u ng=2          ; 2 units, 1 uA
 XBCU IBIASC VP bc VIN sg13_hv_pmos w=80u l=1u ng=8
 XBLL bl VP VIN VIN sg13_hv_pmos w=4u l=8u ng=1          ; half unit, 0.25 uA for the light-load flag
 XBLU IBIASL VP bl VIN sg13_hv_pmos w=40u l=2u ng=4
+XBVL bv VP VIN VIN sg13_hv_pmos w=16u l=4u ng=4         ; 4 units, 2 uA for the copy of gain2 in CAL
+XBVU IBIASV VP bv VIN sg13_hv_pmos w=160u l=1u ng=16
 
 * VREF AMPLIFIER
 XTL s1 VP VIN VIN sg13_hv_pmos w=4u l=8u ng=1           ; half unit, 0.25 uA
@@ -136,4 +138,5 @@ CW7 IUNIT VSS 5f
 CW8 IBIAS2 VSS 5f
 CW9 IBIAS3 VSS 5f
 CW10 IBIASL VSS 5f
+CW11 IBIASV VSS 5f
 .ends bias

@@ -1,5 +1,5 @@
-* Clocked comparator, V1 against VD
-.subckt comp VIN VSS V1 VD STROBE OUT ENB IBIAS
+* Clocked comparator, V1 against the calibration level VR
+.subckt comp VIN VSS V1 VR STROBE OUT ENB IBIAS
 
 * CONTROL
 XPE EN ENB VIN VIN sg13_hv_pmos w=0.5u l=0.45u
@@ -29,7 +29,7 @@ XPT TAIL PB VIN VIN sg13_hv_pmos w=16u l=8u         ; 2 uA tail, wide for headro
 * they take 1 uA each at W/L = 1/4; a longer L slows the preamp as L squared, and a lower W/L lifts DL
 * out of range at the 0.3 V common mode.
 XP1 DL V1 TAIL TAIL sg13_hv_pmos w=15u l=2u        ; 30 um2 for offset, about 50 fF at the gate
-XP2 DR VD TAIL TAIL sg13_hv_pmos w=15u l=2u
+XP2 DR VR TAIL TAIL sg13_hv_pmos w=15u l=2u
 XNL DL DL VSS VSS sg13_hv_nmos w=4u l=16u
 XNR DR DR VSS VSS sg13_hv_nmos w=4u l=16u
 XNLOFF DL ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u   ; keeps the latch mirrors off while disabled
@@ -58,7 +58,7 @@ XNX XO X VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 
 * WIRE LOADS
 CV1 V1 VSS 5f
-CVD VD VSS 5f
+CVR VR VSS 5f
 CDL DL VSS 2f
 CDR DR VSS 2f
 CX X VSS 1f

@@ -1,5 +1,5 @@
 * Error amplifier with split-length load and trim DAC
-.subckt ea VIN VSS REFI FB VOUT V1 VD ITAIL IUNIT T0 T1 T2 T3 T4 T0B T1B T2B T3B T4B
+.subckt ea VIN VSS REFI FB VOUT V1 VD VR ITAIL IUNIT T0 T1 T2 T3 T4 T0B T1B T2B T3B T4B
 + HALF HALFB CAL CALB V1RST V1RSTB V1HOLDB
 
 * TAIL
@@ -55,7 +55,7 @@ XSHB V1 HALFB NH NH sg13_hv_pmos w=0.5u l=0.45u
 XSHD VSS HALF NH NH sg13_hv_pmos w=0.5u l=0.45u
 
 * V1 RESET AND HOLD
-XSRS V1 V1RST VD VSS sg13_hv_nmos w=0.6u l=0.45u
+XSRS V1 V1RST VR VSS sg13_hv_nmos w=0.6u l=0.45u ; to the calibration level, V1's level in RUN
 XSRD V1 V1RSTB V1 VSS sg13_hv_nmos w=0.3u l=0.45u ; half-size dummy takes back the channel charge
 XSHO V1 V1HOLDB VIN VIN sg13_hv_pmos w=0.5u l=0.45u ; pass-off side while the soft-start resets
 

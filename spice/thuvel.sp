@@ -5,12 +5,12 @@
 .subckt thuvel VIN VSS VOUT VDDD VREF CLK EN READY TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 
 * REGULATION LOOP
-XCORE VIN VSS VOUT FB FB REFI VREF V1 VD T0 T1 T2 T3 T4 T0B T1B T2B T3B T4B
+XCORE VIN VSS VOUT FB FB REFI VREF V1 VD VR T0 T1 T2 T3 T4 T0B T1B T2B T3B T4B
 + HALF HALFB CAL CALB V1RST V1RSTB V1HOLDB PASSOFF PASSON ENB IBIASC IUNIT LLH ldo_core
 
 * SOFT-START AND CALIBRATION
 XSS VIN VSS VREF REFI SSGND SSFREE SSBYP softstart
-XCMP VIN VSS V1 VD STROBE CMPH CALB IBIASC comp
+XCMP VIN VSS V1 VR STROBE CMPH CALB IBIASC comp
 
 * RECALIBRATION IN RUN
 XRC VIN VSS FB REFI IUNIT RAZ RAZB RUP RUPB RWIDE RWIDEB STROBE RCMPH RCENB rcomp
@@ -57,6 +57,6 @@ XTE VIN VSS IUNIT SHIFT0 SHIFT1 SHIFT2 SHIFT3 SHIFT0B SHIFT1B SHIFT2B SHIFT3B SH
 * WIRE LOADS
 CWREFI REFI VSS 20f
 CWV1 V1 VSS 10f
-CWVD VD VSS 10f
+CWVR VR VSS 10f
 CWFB FB VSS 10f
 .ends thuvel

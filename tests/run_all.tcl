@@ -39,7 +39,7 @@ if {[catch {exec tclsh tests/search/run.tcl 2>@1} output]} {
 # MEASUREMENT SCRIPTS
 # Each script prints a PASS or FAIL line a case and DONE at its end. A script that crashes, hangs
 # or stops early fails as a whole, besides the cases it never printed.
-foreach script {calibration fit flow offsets} {
+foreach script {calibration decision fit flow offsets} {
     set status [catch {exec timeout 120 tclsh tests/scripts/$script.tcl 2>@1} output options]
     set cases 0
     set done 0

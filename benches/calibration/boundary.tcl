@@ -29,7 +29,7 @@ proc trial_point {trial current} {
     if {![finite $code] || $code != floor($code) || $code < 0 || $code > 31} {
         error "trim code $code at an offset current of $current A is no code"
     }
-    # V1 - VD cannot leave the supply, so anything beyond 10 V is a broken measurement
+    # V1 - VR cannot leave the supply, so anything beyond 10 V is a broken measurement
     if {![finite $residual] || abs($residual) > 10} {
         error "residual $residual V at an offset current of $current A is no voltage"
     }
@@ -37,7 +37,7 @@ proc trial_point {trial current} {
 }
 
 # BOUNDARY
-# V1 - VD before the last strobe falls to zero where bit 0 changes, and the upper bits hold for an
+# V1 - VR before the last strobe falls to zero where bit 0 changes, and the upper bits hold for an
 # LSB either side of it, so a secant on that residual finds the boundary. The first step goes half
 # an LSB towards it. Returns the offset current of the boundary in A.
 proc find_boundary {trial lsb} {

@@ -3,11 +3,12 @@ calibration step: input transconductance and DAC step of the error amplifier at 
 * SUPPLY AND BIAS
 VIN vin 0 {vdd}
 VREF vref 0 0.5
-XBIAS vin 0 vref 0 itail iunit ib2 ib3 ibc ibl bias
+XBIAS vin 0 vref 0 itail iunit ib2 ib3 ibc ibl ibv bias
 XL2 ib2 ib2 0 0 sg13_hv_nmos w=2u l=2u
 XL3 ib3 ib3 0 0 sg13_hv_nmos w=2u l=2u
 XLC ibc ibc 0 0 sg13_hv_nmos w=2u l=2u
 XLL ibl ibl 0 0 sg13_hv_nmos w=1u l=8u
+XV1L vin 0 vr ibv cal v1level
 
 * AMPLIFIER IN RUN
 * CAL low puts FB on the input gate; V1 is held at VD, so the current that the amplifier gives
@@ -33,7 +34,7 @@ VRST v1rst 0 0
 VRSTB v1rstb 0 {vdd}
 VHOLD v1holdb 0 {vdd}
 EHOLD v1 0 vd 0 1
-XEA vin 0 refi fb vout v1 vd itail iunit t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b
+XEA vin 0 refi fb vout v1 vd vr itail iunit t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b
 + half halfb cal calb v1rst v1rstb v1holdb ea
 
 .control

@@ -5,7 +5,7 @@ VREF vref 0 0.5
 VSTEP step 0 pwl(0 1 1u 1 1.005u 0)
 BENB enbsource 0 v=v(vin)*v(step)
 RENB enbsource enb 20k
-XDUT vin 0 vref enb tail unit b2 b3 bc bl bias
+XDUT vin 0 vref enb tail unit b2 b3 bc bl bv bias
 XLL bl bl 0 0 sg13_hv_nmos w=1u l=8u ng=1
 XLT ltail ltail vin vin sg13_hv_pmos w=2u l=4u ng=1
 VMT ltail tail 0

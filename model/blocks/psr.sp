@@ -5,7 +5,7 @@ psr: ldo_core at 1 mA, ripple on VIN at 1 kHz
 VIN vin 0 dc {vdd} ac 1
 VREFS vrefs 0 0.5
 RREF vrefs vref 10k
-XC vin 0 vout fb fb vref vref v1 vd t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb cal calb v1rst v1rstb v1holdb passoff passon enb ibc iunit ll ldo_core
+XC vin 0 vout fb fb vref vref v1 vd vr t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb cal calb v1rst v1rstb v1holdb passoff passon enb ibc iunit ll ldo_core
 BLOAD vout 0 I=1m*tanh(max(v(vout),0)/0.05)
 .control
 set num_threads=1

@@ -7,7 +7,7 @@ VDDD vddd 0 1.2
 VREFS vrefs 0 0.5
 RREF vrefs vref 10k
 VSUP vin vsup 0
-XC vsup 0 vout fb fb vref vref v1 vd t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb cal calb v1rst v1rstb v1holdb passoff passon enb ibc iunit ll ldo_core
+XC vsup 0 vout fb fb vref vref v1 vd vr t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b half halfb cal calb v1rst v1rstb v1holdb passoff passon enb ibc iunit ll ldo_core
 XSG vsup vddd 0 vref rstbh tapok bp supgood
 VLOAD vout vl 0
 BLOAD vl 0 I=100u*tanh(max(v(vout),0)/0.05)

@@ -74,7 +74,7 @@
     return (real'(code) - 15.5) * dut.lsb - (half ? dut.half_cell : 0.0);
   endfunction
 
-  // A trial bit is kept when V1 ends above VD, so the search ends on the highest code whose
+  // A trial bit is kept when V1 ends above VR, so the search ends on the highest code whose
   // CAL shift lies below the offset, or on 0.
   function automatic int expected_code(input real offset);
     int code;

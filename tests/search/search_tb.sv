@@ -33,7 +33,7 @@ module search_tb;
   // ANALOG SIDE MODEL
   real offset_lsb = 0.0;  // raw input offset
   real polarity = 1.0;    // -1 for a reversed DAC
-  real v1 = 0.0;          // V1 - VD in LSB clocks
+  real v1 = 0.0;          // V1 - VR in LSB clocks
   logic decision = 1'b0;
 
   function automatic real dac_shift(logic [4:0] code);

@@ -22,7 +22,7 @@ ngspice through d_cosim and Verilator against the transistors.
        │                                ├─► gain2 ─► buffer ─VG─► pass ─► VOUT ─┬─ cout 200 pF
        │                                │   Cm2: VOUT─►VG ▲  ▲ fall and rise    ├─ divider ─► FB
        │                                │                    detectors from VOUT └─ load
-       │                                └─► comp ◄─ VD
+       │                                └─► comp ◄─ VR ◄─ v1level (copy of gain2's input, CAL only)
        └─► rcomp ◄─ FB, REFI (powered only in a tracking step)
  VG, VOUT ─► llsense ─► LL (light load)
  VIN, VDDD ─► supgood ─► RSTB, and vinok ─► VINOK
@@ -57,7 +57,7 @@ reference moves by at most 5 mV over the whole enable sequence (row `vref_kick`)
 | state | clocks | what happens |
 |---|---|---|
 | OFF | - | RSTB or EN low: bias off, pass gate tied to VIN, Css grounded, comparator off |
-| BIAS | 48 | bias and DAC currents settle; the ea's inputs already sit on REFI and V1 on VD, so their gates charge with Css through Rss |
+| BIAS | 48 | bias and DAC currents settle; the ea's inputs already sit on REFI and V1 on its calibration level VR, so their gates charge with Css through Rss |
 | CAL | 5 x 4 + 1 | SSBYP closed, Cm open, half-LSB cell on; each bit is reset, integrated for 2 us and strobed |
 | SS_RESET | 2 | pass gate held off, V1 at its pass-off side, Css grounded |
 | RAMP | 64 | V1, V2 and VG released together; Css released one clock later and REFI rises with tau near 8.5 us |
@@ -67,12 +67,22 @@ The plan had 24 BIAS clocks and 96 RAMP clocks. BIAS was doubled so REFI has set
 closes (design review, cases 17 and 18), and RAMP was shortened to keep the enable time near
 110 us.
 
+Each trial of the search resets V1 to VR, lets it integrate for 2 us and compares it with VR. VR
+comes from `v1level`, a copy of gain2's input that the bias block feeds with 2 uA in BIAS and CAL
+only. It lies within 9 mV of the V1 at which gain2 holds the closed loop in RUN (0.02 mV at the
+input), so a trial decides where the loop balances. A higher code lowers V1 and the half-LSB cell
+is on during CAL only, so the kept code leaves at most the RUN code step beside the decision:
+half an LSB (about 0.55 mV) nominally, and more beside the step from 31 to 32, where all five DAC
+cells and HALF switch. On the draw with the longest such step of the 20 at fast_hot (0.929 mV),
+the offset after trim stays within 0.871 mV wherever the mid-scale decision falls (row
+`offset_decision`).
+
 ## Tracking in RUN
 
 The trim is found at enable, at that moment's temperature and supply, and it drifts afterwards
 (row `drift_cold_to_hot`: with the code that the search keeps at -20 C, the residual offset at
-85 C lies between -0.75 and +1.18 mV at 3 sigma over 20 samples at tt, against the 0.55 mV that
-half an LSB leaves at the calibration's own temperature).
+85 C lies between -0.75 and +1.18 mV at 3 sigma over 20 samples at tt, against the half LSB
+(0.55 mV) that the kept code leaves nominally at the calibration's own temperature).
 So in RUN the controller makes a tracking step every 65,536 clocks (65.5 ms at 1 MHz, RTL
 parameter `RECAL_PERIOD`), while the load is light and the supply is good. A step never opens the
 loop. It compares FB with REFI at the error amplifier's gates in a residual comparator and moves
@@ -286,8 +296,9 @@ controller and models, in its own equations, the supply monitor, the bias start,
 deciding on the input offset and the DAC shift, the soft-start, the regulation loop (one zero and
 two poles from the output's error to the current into the pass gate, the gate's slew limits, the
 Miller capacitor, the class-B detectors), the pass device from a table of its DC characteristic
-with its triode limit, the line term standing for the PSR at 1 kHz, and the supply current. A chip
-simulation instantiates it as
+with its triode limit, the line term standing for the PSR at 1 kHz, and the supply current. Its
+comparator decides at the loop's balance (`comp_offset` 0), as the transistors' calibration does
+with V1 reset to `v1level`'s copy of gain2's input. A chip simulation instantiates it as
 
     thuvel_model #(.PARAMS("model/thuvel_tt.params"), .STEP(0.25)) u_ldo (
       .vin(vin), .vddd(vddd), .vref(vref), .iload(iload), .vout(vout),
@@ -386,7 +397,7 @@ d_cosim, the driver's line transient, gate loop and light-load step, the logic b
 test) is a `[[bench]]` with its own
 row in `signoff/thuvel.toml`, so signoff runs and judges it. `tclsh tests/run_all.tcl` runs the
 search test of the RTL and the tests of the project's own measurement scripts (the calibration
-bench's boundary search, the model's fit, the flow's report reading and the offsets picture's
+bench's boundary search, the decision bench's seeded draws, walk and figures, the model's fit, the flow's report reading and the offsets picture's
 reader), each with a known answer, both orders where a worst is picked, and missing or garbled
 input that must fail; it ends with a plain 'N passed, N failed' line (58 passed, 0 failed on
 0df6033). The crossings are recorded in `doc/crossings.md`.
@@ -425,7 +436,7 @@ whole regulator, and the model's fault at one corner.
 | `rtl/` | `thuvel_ctrl.sv`, the sequencer, search and tracking step, and its co-simulation wrapper |
 | `model/` | the real-number model, its bench with the block decks in `blocks/`, its load-step and offset-sweep testbenches, and the typical parameters |
 | `flow/` | the controller's stock-flow configuration, constraints and script |
-| `benches/` | one ngspice deck a bench; `supply/` holds the supply-order runs, `calibration/` the calibration command bench, `recal/` the tracking benches on the whole regulator and the carry on ldo_core |
+| `benches/` | one ngspice deck a bench; `supply/` holds the supply-order runs, `calibration/` the calibration and mid-scale decision command benches, `recal/` the tracking benches on the whole regulator and the carry on ldo_core |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `tests/` | the search test, the tracking step's directed test (`recal/`), the logic bench, the reset test and their shared Icarus runner, the tests of the project's measurement scripts (`scripts/`, `cases/`), the planted faults and the crossings configuration |
 | `doc/` | the datasheet and its curves in `plots/`, the design review, the design failures, the crossings, the offset sweep and the layout picture |

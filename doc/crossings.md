@@ -135,7 +135,18 @@ mend met every binding row here. The first mend, with a long 32/4 um fall mirror
 `load_step` (207.4 mV at ff_hot_low), `line_transient_low` (1.078 V at ss_bcs) and
 `gate_loop_mismatch` (38.8 deg at ff_wcs). The cascoded mirror of the committed cut recovers them.
 
+## Calibration level at the crossings
+
+`v1level_tb` compares the calibration level VR in CAL with V1 in RUN on ldo_core at 1 mA. It ran
+once at each crossing on the netlists of the change that added `v1level`, without mismatch
+(`signoff sim tests/crossings/crossings.toml v1level_tb`).
+
+| row | limit | unit | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|---|
+| calibration_level | -40 to 40 | mV | 8.80 | 7.75 | 10.02 | -8.43 |
+
 ## Not run here
 
-- The comparator's offset (`comp_offset`, 20 mismatch samples) and the whole-circuit benches
-  (`enable`, the supply-order runs, `calibration`) were not run at the crossings.
+- The comparator's offset (`comp_offset`, 20 mismatch samples), the calibration level under
+  mismatch and the whole-circuit benches (`enable`, `decision`, the supply-order runs,
+  `calibration`) were not run at the crossings.

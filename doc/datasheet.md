@@ -25,7 +25,7 @@ through small capacitors, so the gate moves fast on a load step while the buffer
        │                                ├─► gain2 ─► buffer ─VG─► pass ─► VOUT ─┬─ cout 200 pF
        │                                │   Cm2: VOUT─►VG ▲  ▲ fall and rise    ├─ divider ─► FB
        │                                │                    detectors from VOUT └─ load
-       │                                └─► comp ◄─ VD
+       │                                └─► comp ◄─ VR ◄─ v1level (copy of gain2's input, CAL only)
        └─► rcomp ◄─ FB, REFI (powered only in a tracking step)
  VG, VOUT ─► llsense ─► LL (light load)
  VIN, VDDD ─► supgood ─► RSTB, and vinok ─► VINOK
@@ -81,9 +81,13 @@ whatever EN does. So EN may be tied high, VIN may come after EN, and VDDD may co
 | RUN | - | READY high; a tracking step every 65,536 clocks at light load |
 
 EN passes a two-stage synchroniser, so READY rises 138 clock edges after EN (147.5 us in the
-controller's own bench, row `ctrl_ready_time`). The search keeps a trial bit when the comparator
-finds V1 above VD, a higher code lowers V1, and the half-LSB cell is on during CAL only, so the
-kept code leaves at most half an LSB (about 0.55 mV) of offset.
+controller's own bench, row `ctrl_ready_time`). Each trial resets the error amplifier's output V1
+to a copy of the gain stage's input, which sits within 9 mV of V1's level in RUN, and the
+comparator compares V1 with it after 2 us, so every trial decides where the closed loop balances.
+The search keeps a trial bit when V1 ends above the copy, a higher code lowers V1, and the half-LSB
+cell is on during CAL only, so the kept code leaves at most the code step beside the decision: half
+an LSB (about 0.55 mV) nominally, and at most 0.871 mV beside the longest step from code 31 to 32
+among 20 mismatch samples at fast_hot (0.929 mV).
 
 ## Tracking in RUN
 
@@ -261,7 +265,7 @@ synchroniser's recovery against its 20 ns bound.
 | pass device, W = 10 mm, L = 0.45 um | about 29,000 um2 | device sizes, twice W (L + 1 um) |
 | other capacitors (buffer, soft-start, VREF decoupling) | 37,300 um2 | device sizes |
 | resistors (divider, soft-start, supply monitor, bias) | about 28,800 um2 | device sizes, three times W L |
-| other transistors (bias, buffer, gain stage, comparator, shifters) | about 17,100 um2 | device sizes, twice W (L + 1 um) |
+| other transistors (bias, buffer, gain stage and its copy, comparator, shifters) | about 18,700 um2 | device sizes, twice W (L + 1 um) |
 | tracking blocks (rcomp, llsense, vinok, trim lines, seven more shifters) | about 5,500 um2 | device sizes, as the rows above |
 | controller | 3,221 um2 of cells, 35 % utilisation | stock OpenROAD flow |
 | total of the parts | about 0.29 mm2 | before routing between blocks |

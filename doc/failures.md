@@ -55,6 +55,37 @@ unless another corner is named.
   1.04 to 1.15 mV (``trimdac``). Cause: the pair's gm in weak inversion is lower than the estimate
   (slope factor near 1.6 with the hv device). Fix: the unit reference raised from 32 to 48 devices, unit
   current 21 nA, spans 16.8 mV.
+- **The mid-scale decision left 1.02 mV at fast_hot.** The bench ``decision`` takes the draw of the
+  20 at fast_hot whose step from RUN code 31 to 32 is longest, sweeps a current into V1 so that its
+  zero-shift offset crosses the mid-scale decision in 0.029 mV steps, 0.30 mV either way, and runs
+  a whole calibration at each point. On draw 2 (step 0.873 mV) it found the decision at +0.160 mV
+  and an offset after trim of 1.018 mV. Cause: each trial reset V1 to VD, where both load sides see
+  the same drain voltage, but in RUN gain2 holds V1 107 to 123 mV below VD (``offset_raw``'s
+  operating point, 1 mA), which the first stage's finite gain turns into 0.17 to 0.28 mV at the
+  input. The decision sat that far from the loop's balance and added to the long step beside it.
+  Fix: ``v1level``, a copy of gain2's input fed 2 uA by the bias block in BIAS and CAL only. V1 is
+  reset to its VR and compared with it, so a trial integrates the pair's imbalance at V1's RUN
+  level. VR lies 7 mV below to 9 mV above V1 in RUN at 1 mA over the corners, 0.02 mV at the input,
+  and -36 to +21 mV under mismatch over 20 samples a corner, at most 0.08 mV (row
+  ``calibration_level``), because gain2's current follows the buffer's short mirrors.
+  The drawn ea's reset switch moved from VD to the new pin VR, which reordered the extracted
+  devices and so the draws. The same bench then read 0.871 mV on the new longest draw (19, step
+  0.929 mV), with the decision at -0.044 mV (``signoff sim`` at fast_hot on the change).
+- **The copy's off-state devices stopped the power-up.** The first copy held VR at ground with an
+  NMOS on CALB and its bias output at VIN with a PMOS on CAL. The first 6 us of the enable bench then
+  stopped with "timestep too small" at 0.44 to 0.76 us of the supply ramp, at slow_cold without the
+  PMOS and at tt sample 11 with it. The design before the copy stopped in the same way in 1 of 200
+  such runs (slow_cold sample 82). Fix: both devices dropped. The copy's diode holds VR near ground
+  outside CAL, and the bias output saturates as the comparator's own does. None of 200 runs at tt
+  and slow_cold then stopped, nor any of the 63 corners and samples that CI runs.
+- **The comparator's offset bench stopped once at its new common mode.** With the inputs at VR's
+  0.7 V and 67 kOhm, fast_hot sample 10 stopped with "timestep too small" at node iref, the bench's
+  own mirror gate. 20 fF of wire load on it cleared it.
+- **The drift bench's search stopped at VR.** The bench holds V1 at the calibration level and
+  reads the current into it. With V1 held at VR instead of VD, one of 20 samples at tt (9) stopped
+  in an operating point with "timestep too small", after gmin and source stepping failed. V1 at its
+  RUN level puts the open loop's driver and pass at their balance, where the output has no defined
+  level. Fix: the search holds the pass off, as CAL does, and all 20 samples converged at once.
 
 ## Load step
 
@@ -398,6 +429,10 @@ model's load-step undershoot with the transistors'. Each attempt below was run w
   32 us in all. The four runs at tt and slow_cold gave the same undershoots, overshoots and
   charge deficits as before to the printed digits, and in CI the six runs added up to 268 s
   against 494 s (runs of 04f839d and 4a25494).
+- **A whole calibration took 135 s at fast_hot.** The calibration deck ran at 20 ns steps and a
+  reltol of 1e-3 to 100 us, too long for the 22 calibrations of ``decision``. Fix: the enable
+  bench's settings (100 ns, 2e-3) and a stop 1 us after CAL falls, 66 s alone on the machine. The
+  calibration bench at tt still keeps codes 16 and 17 0.1 LSB either side of its boundary.
 
 ## Comparator and supply monitor
 
