@@ -81,7 +81,7 @@ the offset after trim stays within 0.871 mV wherever the mid-scale decision fall
 
 The trim is found at enable, at that moment's temperature and supply, and it drifts afterwards
 (row `drift_cold_to_hot`: with the code that the search keeps at -20 C, the residual offset at
-85 C lies between -0.75 and +1.18 mV at 3 sigma over 20 samples at tt, against the half LSB
+85 C lies between -1.04 and +1.09 mV at 3 sigma over 20 samples at tt, against the half LSB
 (0.55 mV) that the kept code leaves nominally at the calibration's own temperature).
 So in RUN the controller makes a tracking step every 65,536 clocks (65.5 ms at 1 MHz, RTL
 parameter `RECAL_PERIOD`), while the load is light and the supply is good. A step never opens the
@@ -131,9 +131,7 @@ edge during one pair of decisions cannot move it.
 
 ## Results
 
-Figures come from `signoff run signoff/thuvel.toml` in `.ci/run` on a clean clone of 0df6033,
-whose spec group ran in full (its faults group was stopped to start the run of 6dcd4ac, which adds
-only the pending entry below and documents). The ea is simulated from its drawn layout's extracted
+Figures come from `signoff run signoff/thuvel.toml` in `.ci/run` on a clean clone of 7b42782. The ea is simulated from its drawn layout's extracted
 netlist in every bench that holds it; every other block is its schematic with estimated wire loads.
 The typical column is tt (2.5 V, 27 C). The worst column is the worst over tt, slow_cold (ss,
 1.8 V, -20 C, wcs passives) and fast_hot (ff, 3.3 V, 85 C, bcs passives), and over 20 fixed-seed
@@ -144,19 +142,19 @@ figures with their minimum, typical and maximum, and the main curves.
 |---|---|---|---|---|
 | output after enable, 1 mA | 1.188 to 1.212 V | 1.2011 V | 1.2012 V (slow_cold) | extracted ea, `enable` |
 | enable to within 1% | at most 200 us | 109.6 us | 119.8 us (slow_cold) | extracted ea, `enable` |
-| offset after trim, magnitude | at most 1 mV |  | 0.740 mV (fast_hot sample 18) | extracted ea, `enable`, 20 samples a corner |
-| offset before trim, 3 sigma about the mean | reported |  | 2.65 mV (fast_hot, 3sigma of 20 samples) | extracted ea, `offset_raw`, 20 samples a corner |
+| offset after trim, magnitude | at most 1 mV |  | 0.598 mV (slow_cold sample 5) | extracted ea, `enable`, 20 samples a corner |
+| offset before trim, 3 sigma about the mean | reported |  | 2.64 mV (fast_hot, 3sigma of 20 samples) | extracted ea, `offset_raw`, 20 samples a corner |
 | trim span above the zero-shift code | at least 16 mV | 17.09 mV | 16.75 mV (slow_cold) | extracted ea, `trimdac` |
 | trim span below the zero-shift code | at least 16 mV | 17.09 mV | 16.75 mV (slow_cold) | extracted ea, `trimdac` |
-| phase margin, 100 uA to 50 mA, 0 and 100 pF | at least 45 deg |  | 48.1 deg (fast_hot cext=100p iload=100u) | extracted ea, `stab` (Tian at FB) |
-| bias start-up | at most 20 us | 4.83 us | 5.72 us (slow_cold) | schematic, `startup` |
+| phase margin, 100 uA to 50 mA, 0 and 100 pF | at least 45 deg |  | 48.2 deg (fast_hot cext=100p iload=100u) | extracted ea, `stab` (Tian at FB) |
+| bias start-up | at most 20 us | 6.06 us | 7.00 us (slow_cold) | schematic, `startup` |
 | dropout at 50 mA, slow and cold | at most 250 mV |  | 145.1 mV (slow_cold) | extracted ea, `dropout` |
 | PSR at 1 kHz, 1 mA, 1.8 to 3.3 V | at least 50 dB |  | 83.9 dB (fast_hot vdd=1.8) | extracted ea, `psr` |
-| PSR at 100 kHz (stretch) | at least 28 dB |  | 15.0 dB (slow_cold vdd=1.8) | extracted ea, `psr`, missed |
+| PSR at 100 kHz (stretch) | at least 28 dB |  | 15.3 dB (slow_cold vdd=1.8) | extracted ea, `psr`, missed |
 | load step 100 uA to 50 mA and back, 1 us edges | at most 200 mV |  | 158.0 mV (slow_cold cext=0) | extracted ea, `loadstep` |
 | load step (stretch) | at most 120 mV |  | 158.0 mV (slow_cold cext=0) | extracted ea, `loadstep`, missed |
 | quiescent current, 100 uA load, 2.5 V, mode built in | at most 90 uA | 60.5 uA | 60.5 uA (tt) | extracted ea, `iq` |
-| model against transistors, undershoot | at most 15 % | 2.52 % | 2.58 % (slow_cold) | model, `model` |
+| model against transistors, undershoot | at most 15 % | 2.51 % | 2.60 % (slow_cold) | model, `model` |
 | logic bench failures | 0 | 0 | 0 (tt) | Icarus, `logic` |
 | logic bench cases | at least 100 | 146 | 146 (tt) | Icarus, `logic` |
 | reset test, unknown output bits | 0 | 0 | 0 (tt) | Icarus, `reset` |
@@ -168,19 +166,24 @@ Rows of the project's own, from the same run:
 
 | figure | limit | typical (tt) | worst | from |
 |---|---|---|---|---|
-| reference disturbance over the enable, 10 kOhm source | at most 5 mV | 2.86 mV | 3.04 mV (fast_hot) | extracted ea, `enable` |
+| reference disturbance over the enable, 10 kOhm source | at most 5 mV | 2.89 mV | 3.03 mV (fast_hot) | extracted ea, `enable` |
 | highest output from EN on | at most 1.212 V | 1.2015 V | 1.2016 V (fast_hot) | extracted ea, `enable` |
-| output over 20 samples a corner, divider untrimmed | 1.188 to 1.212 V |  | 1.2024 V (slow_cold sample 1) | extracted ea, `enable` |
+| output over 20 samples a corner, divider untrimmed | 1.188 to 1.212 V |  | 1.1968 V (fast_hot sample 12) | extracted ea, `enable` |
 | READY at the dropout point | at least 0.9 V |  | 1.08 V (slow_cold) | extracted ea, `dropout` |
-| line transient low, VIN 1.8 to 3.3 V and back in 1 us, 1 mA | at least 1.08 V | 1.1485 V | 1.1464 V (slow_cold) | extracted ea, `linetran` |
-| line transient high | at most 1.32 V | 1.2932 V | 1.2968 V (slow_cold) | extracted ea, `linetran` |
+| line transient low, VIN 1.8 to 3.3 V and back in 1 us, 1 mA | at least 1.08 V | 1.1487 V | 1.1456 V (fast_hot) | extracted ea, `linetran` |
+| line transient high | at most 1.32 V | 1.2915 V | 1.2952 V (slow_cold) | extracted ea, `linetran` |
 | gate-loop margin (Tian at VG) | at least 45 deg |  | 49.2 deg (fast_hot cext=100p iload=100u) | extracted ea, `stab_vg` |
-| gate-loop margin at 100 uA, 100 pF, 20 samples | at least 45 deg |  | 47.3 deg (fast_hot cext=100p iload=100u sample 4) | extracted ea, `stab_vg` |
+| gate-loop margin at 100 uA, 100 pF, 20 samples | at least 45 deg |  | 45.5 deg (fast_hot cext=100p iload=100u sample 18) | extracted ea, `stab_vg` |
 | light-load step, excursions beyond 10% | at most 2 |  | 2 (tt cext=100p) | extracted ea, `smallstep` |
-| comparator offset, 3 sigma, 20 samples a corner | -5 to 5 mV |  | -4.34 mV (slow_cold, 3sigma of 20 samples) | schematic, `comp_offset` |
+| comparator offset, 3 sigma, 20 samples a corner | -5 to 5 mV |  | -4.42 mV (slow_cold, 3sigma of 20 samples) | schematic, `comp_offset` |
+| calibration level VR less V1 in RUN, 20 samples a corner | -40 to 40 mV |  | -36.1 mV (fast_hot sample 1) | extracted ea, `v1level_tb` |
+| offset after trim beside the mid-scale step, the decision swept, longest step of 20 samples | at most 1 mV |  | 0.871 mV (fast_hot) | extracted ea, `decision` |
+| that draw's step from 31 to 32 (reported) | | | 0.929 mV (fast_hot, draw 19) | extracted ea, `decision` |
+| zero-shift offset at the mid-scale decision (reported) | | | -0.044 mV (fast_hot) | extracted ea, `decision` |
+| the sweep's spacing / reach below / reach above | at most 0.03 / at least 0.3 / at least 0.3 mV | | 0.029 / 0.305 / 0.305 mV (fast_hot) | extracted ea, `decision` |
 | model load-step undershoot, model's own | at most 200 mV | 144.8 mV | 162.1 mV (slow_cold) | model, `model` |
-| model overshoot at the release against transistors | at most 15 % | 2.13 % | 2.66 % (slow_cold) | model, `model` |
-| model dip after the release against transistors | at most 15 % | 4.09 % | 6.70 % (slow_cold) | model, `model` |
+| model overshoot at the release against transistors | at most 15 % | 2.14 % | 2.68 % (slow_cold) | model, `model` |
+| model dip after the release against transistors | at most 15 % | 4.27 % | 6.86 % (slow_cold) | model, `model` |
 
 Rows of the tracking mode, from the same run:
 
@@ -196,20 +199,20 @@ Rows of the tracking mode, from the same run:
 | residual comparator noise, 3 sigma (estimate from .noise) | at most 0.22 mV | 0.166 mV | 0.214 mV (fast_hot) | schematic, `rcomp_noise` |
 | residual comparator window | 0.5 to 0.7 LSB | 0.587 LSB | 0.530 LSB (fast_hot) | extracted ea, `rcomp_window` |
 | residual comparator decisions right | 9 of 9 | 9 | 9 (fast_hot) | extracted ea, `rcomp_decide` |
-| residual comparator kickback at VOUT | at most 200 uV | 34 uV | 50 uV (fast_hot) | extracted ea, `rcomp_kick` |
-| VOUT through a quiet step (100 uA, 2 mA) | at most 2 mV | 0.033 mV | 0.033 mV (tt) | extracted ea, `recal_steps`, tt |
+| residual comparator kickback at VOUT | at most 200 uV | 31 uV | 47 uV (fast_hot) | extracted ea, `rcomp_kick` |
+| VOUT through a quiet step (100 uA, 2 mA) | at most 2 mV | 0.032 mV | 0.032 mV (tt) | extracted ea, `recal_steps`, tt |
 | code moves for edges 0.5 to 4 us before strobes | 0 | 0 | 0 (tt) | extracted ea, `recal_steps`, tt |
 | VOUT for the carry 31 to 32, ldo_core | at most 5 mV | 1.45 mV | 3.18 mV (fast_hot) | extracted ea, `carry_core` |
 | VOUT for the borrow 32 to 31, ldo_core | at most 5 mV | 1.46 mV | 1.52 mV (fast_hot) | extracted ea, `carry_core` |
 | VOUT for the carry, whole regulator | at most 5 mV | 1.46 mV | 1.46 mV (tt) | extracted ea, `recal_carry`, tt and slow_cold |
 | VOUT for the borrow, whole regulator | at most 5 mV | 1.46 mV | 1.46 mV (tt) | extracted ea, `recal_carry`, tt and slow_cold |
 | full-load step inside a step: code moves | 0 | 0 | 0 (tt) | extracted ea, `recal_carry`, tt and slow_cold |
-| full-load step inside a step: deviation | at most 200 mV | 145.7 mV | 156.7 mV (slow_cold) | extracted ea, `recal_carry`, tt and slow_cold |
-| residual offset after tracking, 20 samples | at most 1 mV |  | 0.845 mV (tt sample 11) | extracted ea, `enable`, tt |
-| injected error | 2.3 to 5.2 mV |  | 2.42 mV (tt sample 7) | extracted ea, `enable`, tt |
-| code moves against it | at least 2 |  | 4 (tt sample 1) | extracted ea, `enable`, tt |
-| drift, code at -20 C read at 85 C, 3 sigma | reported |  | 1.18 mV (tt, 3sigma of 20 samples) | extracted ea, `drift`, tt |
-| drift, code at 85 C read at -20 C, 3 sigma | reported |  | 0.98 mV (tt, 3sigma of 20 samples) | extracted ea, `drift`, tt |
+| full-load step inside a step: deviation | at most 200 mV | 145.3 mV | 157.2 mV (slow_cold) | extracted ea, `recal_carry`, tt and slow_cold |
+| residual offset after tracking, 20 samples | at most 1 mV |  | 0.720 mV (tt sample 11) | extracted ea, `enable`, tt |
+| injected error | 2.3 to 5.2 mV |  | 2.45 mV (tt sample 7) | extracted ea, `enable`, tt |
+| code moves against it | at least 2 |  | 3 (tt sample 2) | extracted ea, `enable`, tt |
+| drift, code at -20 C read at 85 C, 3 sigma | reported |  | 1.09 mV (tt, 3sigma of 20 samples) | extracted ea, `drift`, tt |
+| drift, code at 85 C read at -20 C, 3 sigma | reported |  | -1.07 mV (tt, 3sigma of 20 samples) | extracted ea, `drift`, tt |
 | tracking step's directed test, failures | 0 of at least 94 | 0 | 0 (tt) | Icarus, `recal` |
 
 `rcomp_error` misses at fast_hot and stands in the pending list (Design failures, Light-load
@@ -221,7 +224,7 @@ The block benches (comparator, supply monitor, level shifters, soft-start, bias)
 d_cosim hold all their rows at every corner; `signoff/thuvel.toml` lists them.
 
 The drawn ea passes `signoff run signoff/ea.toml` with zero DRC errors and an LVS match; its own row
-`ea_trim_span` (the smaller trim span of the ea alone, loaded by gain2) reads 16.75 mV at worst (slow_cold) and 17.48 mV at most, in the same run. The drawn ea covers 40,314 um2.
+`ea_trim_span` (the smaller trim span of the ea alone, loaded by gain2) reads 16.75 mV at worst (slow_cold) and 17.48 mV at most, in the same run. The drawn ea covers 40,461 um2.
 
 Two of the specification's layout rules, LU.b (substrate tie within 20 um of N+ outside a well) and
 the wide-metal spaces (M1.e, M1.f, Mn.e, Mn.f and TM2.bR), are measured by signoff's run of the
@@ -323,14 +326,13 @@ each in mV from VOUT before the edge, for both.
 
 | corner | undershoot, transistors / model | overshoot at the release | dip after it | errors |
 |---|---|---|---|---|
-| tt | 148.5 / 144.8 mV | 135.1 / 138.0 mV | 68.8 / 71.6 mV | 2.52, 2.13, 4.09 % |
-| slow_cold | 158.0 / 162.1 mV | 132.8 / 136.4 mV | 61.1 / 57.0 mV | 2.58, 2.66, 6.70 % |
-| fast_hot | 154.4 / 151.5 mV | 142.0 / 144.8 mV | 90.5 / 84.8 mV | 1.88, 1.93, 6.26 % |
+| tt | 148.5 / 144.8 mV | 135.1 / 138.0 mV | 68.7 / 71.6 mV | 2.51, 2.14, 4.27 % |
+| slow_cold | 158.0 / 162.1 mV | 132.9 / 136.4 mV | 61.2 / 57.0 mV | 2.60, 2.68, 6.86 % |
+| fast_hot | 154.4 / 151.5 mV | 142.0 / 144.8 mV | 90.5 / 84.9 mV | 1.87, 1.94, 6.13 % |
 
 The errors are the rows `model_undershoot`, `model_overshoot` and `model_dip` (at most 15 %, aimed
-at 5 %); the model's own undershoot is `model_deviation` (at most 200 mV). The figures are those
-of the CI run of 0df6033; the per-corner mV are from the model bench's log in the local run of
-3b0315c, whose rows read the same.
+at 5 %); the model's own undershoot is `model_deviation` (at most 200 mV). The figures, the per-corner mV
+among them, are those of the model bench in the CI run of 7b42782.
 
 The fall detector's dead zone is the slope at which its diode node turns on under a slowly
 steepening fall, and only its gain, lag and limit are fitted; where the node does not turn on
@@ -354,8 +356,8 @@ beyond the span, and the residual within the span stayed within half an LSB.
 | the tracking step moves the RUN code the wrong way | `tests/faults/step_direction.patch` | row `recal_failures`, the directed test of the tracking step (113 failed checks) |
 
 Each patch says in its first lines that it is a deliberate test bug; signoff applies it to a copy
-of the project. The figures are from the faults group of the local `signoff run` of 3b0315c, in
-which all six were caught. The buffer slip is given twice, once for each row, so that each catch is judged.
+of the project. The figures are from the faults group of the CI run of 7b42782, in which all six
+were caught. The buffer slip is given twice, once for each row, so that each catch is judged.
 The model bench finishes on the slipped driver: where a detector does not turn on within its
 onset run, its dead zone is taken at the run's top slope, and the bench says so.
 
@@ -399,19 +401,24 @@ row in `signoff/thuvel.toml`, so signoff runs and judges it. `tclsh tests/run_al
 search test of the RTL and the tests of the project's own measurement scripts (the calibration
 bench's boundary search, the decision bench's seeded draws, walk and figures, the model's fit, the flow's report reading and the offsets picture's
 reader), each with a known answer, both orders where a worst is picked, and missing or garbled
-input that must fail; it ends with a plain 'N passed, N failed' line (58 passed, 0 failed on
-0df6033). The crossings are recorded in `doc/crossings.md`.
+input that must fail; it ends with a plain 'N passed, N failed' line (80 passed, 0 failed on
+7b42782). The crossings are recorded in `doc/crossings.md`.
 
 ## CI time
 
-`.ci/run` no longer fits in the 30 minutes asked for. On a clean clone of 0df6033 the thuvel
-configuration's spec group took 2,460 s on 8 cores, against 1,241 s at the release (a5531fb), and
-the faults group took 643 s in the local run of 3b0315c, against 168 s. The whole `.ci/run` on a clean clone of 6dcd4ac, with an empty HOME, took 50 min 8 s and
-passed: SIGNOFF PASS for ea, SIGNOFF OPEN for thuvel (spec group 2,325 s, faults 646 s, all six
-caught), 58 project tests passed.
+`.ci/run` does not fit in the 30 minutes asked for. On a clean clone of 7b42782, with an empty
+HOME, it took 67 min 14 s and passed: SIGNOFF PASS for ea, SIGNOFF OPEN for thuvel (spec group
+3,300 s, faults group 707 s, all six caught), 80 project tests passed. The run of 6dcd4ac, before
+the calibration level, took 50 min 8 s (spec group 2,325 s), and the release before the tracking
+mode (a5531fb) had a spec group of 1,241 s.
 
-The spec group is bound by its work, not by its order: the runs of the local run of 3b0315c added
-up to 17,165 s of one core, 2,145 s on 8. The tracking mode added about 7,000 s of it:
+The spec group now ends with `decision`, one run of 22 whole-regulator calibrations in series at
+fast_hot (about 23 minutes alone on the machine). Its rows are the project's own, so signoff
+starts it once every run of the locked rows has started. In the CI run of 7b42782 it started 24
+minutes into the group and ran for 30, and every other run had ended 7 minutes before it did.
+
+Before it, the group was bound by its work: the runs of the local run of 3b0315c added up to
+17,165 s of one core, 2,145 s on 8. The tracking mode added about 7,000 s of it:
 
 | part | one-core seconds | why |
 |---|---|---|
@@ -423,9 +430,9 @@ up to 17,165 s of one core, 2,145 s on 8. The tracking mode added about 7,000 s 
 
 The faults group grew by the model bench under the buffer slip (three corners) and the directed
 test under the step-direction slip. The long whole-regulator benches already run at fewer corners,
-with their reasons in `signoff/thuvel.toml`. What is left to bring CI back under 30 minutes is
-open (issue 12's closing note): a tracking bench on ldo_core for the 20 samples instead of the
-whole regulator, and the model's fault at one corner.
+with their reasons in `signoff/thuvel.toml`. What would bring CI back under 30 minutes is not
+done: a tracking bench on ldo_core for the 20 samples instead of the whole regulator, the model's
+fault at one corner, and a shorter serial path for `decision`.
 
 ## Layout of the repository
 
@@ -444,10 +451,12 @@ whole regulator, and the model's fault at one corner.
 
 ## Status
 
-The specification is built, and the light-load recalibration is added. `signoff run` ends with
-SIGNOFF PASS for `signoff/ea.toml` and SIGNOFF OPEN for `signoff/thuvel.toml`: every row is met at
-the three locked corners except `rcomp_error` at fast_hot (-0.244 mV against 0.2 mV), which stands
-in the pending list with the drawn power path (pass, cout, divider) of the next issue. The
+The specification is built, and the light-load recalibration is added. The calibration decides at
+the loop's RUN balance (`v1level`), so the offset after trim beside the mid-scale step stays within
+0.871 mV at fast_hot. `signoff run` ends with SIGNOFF PASS for `signoff/ea.toml` and SIGNOFF OPEN
+for `signoff/thuvel.toml`: every row is met at the three locked corners except `rcomp_error` at
+fast_hot (-0.244 mV against 0.2 mV), which stands in the pending list with the drawn power path
+(pass, cout, divider), the next work. The
 stretch rows for the PSR at 100 kHz and the load step are missed and gate nothing. At the four
 crossings outside the locked corners the loop's and the blocks' benches meet their rows, except
 the borrow from 32 to 31 at ff_hot_low (5.94 mV against 5 mV, Crossings). CI takes longer than 30

@@ -92,8 +92,8 @@ among 20 mismatch samples at fast_hot (0.929 mV).
 ## Tracking in RUN
 
 The trim is found at enable, at that moment's temperature and supply. Over -20 to 85 C it drifts
-(with the code that the search keeps at -20 C, the residual offset at 85 C lies between -0.75 and
-+1.18 mV at 3 sigma over 20 samples, row `drift_cold_to_hot`), so in RUN the regulator makes a tracking step every 65,536 clocks (65.5 ms at
+(with the code that the search keeps at -20 C, the residual offset at 85 C lies between -1.04 and
++1.09 mV at 3 sigma over 20 samples, row `drift_cold_to_hot`), so in RUN the regulator makes a tracking step every 65,536 clocks (65.5 ms at
 1 MHz) while the load is light and VIN is above its operating minimum. A step keeps the loop
 closed. It powers a residual comparator that compares FB with the reference at the error
 amplifier's gates, and moves the code by half an LSB only when every decision agrees.
@@ -139,7 +139,7 @@ Sources:
 - **schematic**: no drawn block in the bench.
 - **model**: the real-number model, with its parameters fitted at the same corner.
 
-Every figure comes from `.ci/run` on a clean clone of commit 0df6033 (`signoff run
+Every figure comes from `.ci/run` on a clean clone of commit 7b42782 (`signoff run
 signoff/thuvel.toml`, its spec group), unless the row names another run. The whole-circuit benches
 clock CLK with a rail-to-rail 1 MHz sine, which the controller's input bridge in the simulation
 takes as a square wave.
@@ -148,14 +148,15 @@ takes as a square wave.
 |---|---|---|---|---|---|---|---|
 | output voltage after enable | | 1.2010 | 1.2011 | 1.2012 | V | 1.188 to 1.212 | extracted, `enable` |
 | enable to VOUT within 1 % | EN to 1 % band | 104.0 | 109.6 | 119.8 | us | 200 | extracted, `enable` |
-| offset after trim, magnitude | 20 samples a corner | 0.004 | | 0.740 | mV | 1 | extracted, `enable` |
-| offset before trim, 3 sigma about the mean | 20 samples a corner | -2.22 | | +2.65 | mV | reported | extracted, `offset_raw` |
+| offset after trim, magnitude | 20 samples a corner | 0.002 | | 0.598 | mV | 1 | extracted, `enable` |
+| offset after trim beside the mid-scale step | longest step of 20 samples, fast_hot, the decision swept | | | 0.871 | mV | 1 (own) | extracted, `decision` |
+| offset before trim, 3 sigma about the mean | 20 samples a corner | -1.84 | | +2.64 | mV | reported | extracted, `offset_raw` |
 | trim span above and below the zero-shift code | | 16.75 | 17.09 | 17.48 | mV | at least 16 | extracted, `trimdac` |
-| phase margin | 100 uA to 50 mA, 0 and 100 pF | 48.1 | 53.1 | 59.2 | deg | at least 45 | extracted, `stab` (Tian's method) |
-| bias start-up | after a slow VIN ramp | 4.44 | 4.83 | 5.72 | us | 20 | schematic, `startup` |
+| phase margin | 100 uA to 50 mA, 0 and 100 pF | 48.2 | 53.1 | 59.3 | deg | at least 45 | extracted, `stab` (Tian's method) |
+| bias start-up | after a slow VIN ramp | 5.66 | 6.06 | 7.00 | us | 20 | schematic, `startup` |
 | dropout | 50 mA, slow_cold | | | 145.1 | mV | 250 | extracted, `dropout` |
-| PSR at 1 kHz | 1 mA, VIN 1.8, 2.5 and 3.3 V | 83.9 | 84.9 | 86.3 | dB | at least 50 | extracted, `psr` |
-| PSR at 100 kHz (stretch) | 1 mA | 15.0 | 17.6 | 20.9 | dB | at least 28, missed | extracted, `psr` |
+| PSR at 1 kHz | 1 mA, VIN 1.8, 2.5 and 3.3 V | 83.9 | 86.1 | 86.3 | dB | at least 50 | extracted, `psr` |
+| PSR at 100 kHz (stretch) | 1 mA | 15.3 | 18.2 | 21.2 | dB | at least 28, missed | extracted, `psr` |
 | load step deviation | 100 uA to 50 mA and back, 1 us edges | 143.2 | 148.5 | 158.0 | mV | 200 | extracted, `loadstep` |
 | load step deviation (stretch) | | | 148.5 | 158.0 | mV | 120, missed | extracted, `loadstep` |
 | quiescent current, tracking mode built in | 100 uA load, tt | | 60.5 | | uA | 90 | extracted, `iq` |
@@ -165,13 +166,13 @@ takes as a square wave.
 | load regulation | 100 uA to 50 mA, DC | -0.065 | -0.029 | -0.026 | mV | +-1 (own) | extracted, `regulation` |
 | output noise, 10 Hz to 100 kHz (estimate) | 1 mA, RUN | 49.9 | 50.1 | 51.9 | uV rms | 100 (own) | extracted, `noise` (.noise) |
 | output noise density at 1 kHz (estimate) | 1 mA, RUN | 207 | 221 | 235 | nV/rtHz | 400 (own) | extracted, `noise` (.noise) |
-| reference disturbance over the enable | 10 kOhm source | 2.86 | 2.86 | 3.04 | mV | 5 (own) | extracted, `enable` |
+| reference disturbance over the enable | 10 kOhm source | 2.89 | 2.89 | 3.03 | mV | 5 (own) | extracted, `enable` |
 | highest output from EN on | | 1.2014 | 1.2015 | 1.2016 | V | 1.212 (own) | extracted, `enable` |
-| line transient, VIN 1.8 to 3.3 V and back in 1 us | 1 mA | 1.1464 | | 1.2968 | V | 1.08 to 1.32 (own) | extracted, `linetran` |
+| line transient, VIN 1.8 to 3.3 V and back in 1 us | 1 mA | 1.1456 | | 1.2952 | V | 1.08 to 1.32 (own) | extracted, `linetran` |
 | supply monitor trip, VIN rising / falling | | 1.680 / 1.173 | 1.685 / 1.178 | 1.691 / 1.183 | V | | schematic, `supgood_tb` |
 | supply monitor trip, VDDD rising | | 0.811 | 0.812 | 0.833 | V | | schematic, `supgood_tb` |
-| model against transistors, load-step undershoot | see below | 1.88 | 2.52 | 2.58 | % | 15 | model, `model` |
-| output over mismatch, divider untrimmed | 20 samples a corner | 1.1976 | | 1.2024 | V | 1.188 to 1.212 (own) | extracted, `enable` |
+| model against transistors, load-step undershoot | see below | 1.87 | 2.51 | 2.60 | % | 15 | model, `model` |
+| output over mismatch, divider untrimmed | 20 samples a corner | 1.1968 | | 1.2030 | V | 1.188 to 1.212 (own) | extracted, `enable` |
 
 The noise figures are estimates from an ngspice `.noise` analysis of the regulation loop in RUN.
 ngspice has no periodic noise analysis, so the clocked parts (comparator, controller) are not in
@@ -182,7 +183,7 @@ specification and gate nothing.
 
 ### Tracking in RUN
 
-These rows come from the same CI run of 0df6033. `rcomp_error` misses at fast_hot (-0.244 mV at 3
+These rows come from the same CI run of 7b42782. `rcomp_error` misses at fast_hot (-0.244 mV at 3
 sigma against 0.2 mV) and stands in the pending list; every other row is met. The whole-regulator
 benches of the mode run at fewer corners, as the conditions say, because CI cannot afford them at
 every corner; the comparator's own rows cover every corner.
@@ -205,18 +206,18 @@ every corner; the comparator's own rows cover every corner.
 | residual comparator error after auto-zero, 3 sigma | 20 samples a corner | -0.244 |  | 0.208 | mV | +-0.2 (own) | schematic, `rcomp_error` |
 | residual comparator noise, 3 sigma (estimate) | .noise | 0.141 | 0.166 | 0.214 | mV | 0.22 (own) | schematic, `rcomp_noise` |
 | residual comparator delay |  | 64 | 89 | 107 | ns | 300 (own) | extracted, `rcomp_decide` |
-| residual comparator kickback at VOUT | 100 uA and 2 mA | 34 | 34 | 50 | uV | 200 (own) | extracted, `rcomp_kick` |
-| VOUT through a quiet step | 100 uA and 2 mA, tt | 0.033 | 0.033 | 0.033 | mV | 2 (own) | extracted, `recal_steps` |
+| residual comparator kickback at VOUT | 100 uA and 2 mA | 31 | 31 | 47 | uV | 200 (own) | extracted, `rcomp_kick` |
+| VOUT through a quiet step | 100 uA and 2 mA, tt | 0.032 | 0.032 | 0.032 | mV | 2 (own) | extracted, `recal_steps` |
 | code moves for edges before strobes | six steps, tt | 0 | 0 | 0 |  | 0 (own) | extracted, `recal_steps` |
 | VOUT for the mid-scale carry, 31 to 32 | ldo_core, 100 uA | 1.40 | 1.45 | 3.18 | mV | 5 (own) | extracted, `carry_core` |
 | VOUT for the mid-scale borrow, 32 to 31 | ldo_core, 100 uA | 1.41 | 1.46 | 1.52 | mV | 5 (own) | extracted, `carry_core` |
 | VOUT for the carry 31 to 32, whole regulator | tt and slow_cold | 1.42 | 1.46 | 1.46 | mV | 5 (own) | extracted, `recal_carry` |
 | VOUT for the borrow 32 to 31, whole regulator | tt and slow_cold | 1.42 | 1.46 | 1.46 | mV |  |  |
-| full-load step during a step: deviation | tt and slow_cold | 145.7 | 145.7 | 156.7 | mV | 200 (own) | extracted, `recal_carry` |
+| full-load step during a step: deviation | tt and slow_cold | 145.3 | 145.3 | 157.2 | mV | 200 (own) | extracted, `recal_carry` |
 | full-load step during a step: code moves | tt and slow_cold | 0 | 0 | 0 |  | 0 (own) | extracted, `recal_carry` |
-| residual offset after tracking an injected 2 to 3 LSB | 20 samples, tt | 0.171 |  | 0.845 | mV | 1 (own) | extracted, `enable` |
-| drift of the trimmed offset, -20 to 85 C, 3 sigma | 20 samples, tt | -0.75 |  | 1.18 | mV | reported | extracted, `drift` |
-| drift of the trimmed offset, 85 to -20 C, 3 sigma | 20 samples, tt | -0.77 |  | 0.98 | mV | reported | extracted, `drift` |
+| residual offset after tracking an injected 2 to 3 LSB | 20 samples, tt | 0.219 |  | 0.720 | mV | 1 (own) | extracted, `enable` |
+| drift of the trimmed offset, -20 to 85 C, 3 sigma | 20 samples, tt | -1.04 |  | 1.09 | mV | reported | extracted, `drift` |
+| drift of the trimmed offset, 85 to -20 C, 3 sigma | 20 samples, tt | -1.07 |  | 0.74 | mV | reported | extracted, `drift` |
 
 The comparator's noise is an estimate from `.noise` at the +0.5 LSB trip, from 20 kHz (below which
 the auto-zero removes it) to 100 MHz, plus the noise the auto-zero samples. Its error after
@@ -232,12 +233,11 @@ before the edge.
 
 | corner | undershoot, transistors / model | overshoot at the release | dip after it | errors | limit |
 |---|---|---|---|---|---|
-| tt | 148.5 / 144.8 mV | 135.1 / 138.0 mV | 68.8 / 71.6 mV | 2.52, 2.13, 4.09 % | 15 % |
-| slow_cold | 158.0 / 162.1 mV | 132.8 / 136.4 mV | 61.1 / 57.0 mV | 2.58, 2.66, 6.70 % | 15 % |
-| fast_hot | 154.4 / 151.5 mV | 142.0 / 144.8 mV | 90.5 / 84.8 mV | 1.88, 1.93, 6.26 % | 15 % |
+| tt | 148.5 / 144.8 mV | 135.1 / 138.0 mV | 68.7 / 71.6 mV | 2.51, 2.14, 4.27 % | 15 % |
+| slow_cold | 158.0 / 162.1 mV | 132.9 / 136.4 mV | 61.2 / 57.0 mV | 2.60, 2.68, 6.86 % | 15 % |
+| fast_hot | 154.4 / 151.5 mV | 142.0 / 144.8 mV | 90.5 / 84.9 mV | 1.87, 1.94, 6.13 % | 15 % |
 
-The errors are those of the CI run of 0df6033; the mV figures are from the model bench's log in
-the local run of 3b0315c, whose rows read the same. The model takes the fall detector's dead zone
+The errors and the mV figures are those of the model bench in the CI run of 7b42782. The model takes the fall detector's dead zone
 from the slope at which its diode node turns on under a slowly steepening fall, and fits only its
 gain, lag and limit; the release path is fitted from the gate's capacitance against VSG, the rise
 detector's lag and the source limit at 50 mA. Design failures, section Model, records the attempts.
@@ -253,14 +253,14 @@ detector's lag and the source limit at 50 mA. Design failures, section Model, re
 | worst setup slack, slow and fast libraries, 5 % derate | 19.52 ns | at least 0 | `flow` |
 | worst hold slack | 0.119 ns | at least 0 | `flow` |
 
-These come from the same CI run of 0df6033. The setup slack's worst path is the reset
+These come from the same CI run of 7b42782. The setup slack's worst path is the reset
 synchroniser's recovery against its 20 ns bound.
 
 ## Area
 
 | part | area | source |
 |---|---|---|
-| error amplifier, drawn | 40,314 um2 | extracted layout (`signoff/ea.toml`) |
+| error amplifier, drawn | 40,461 um2 | extracted layout (`signoff/ea.toml`) |
 | output capacitor, eight 25 pF cap_cmim plates | 133,300 um2 | device sizes |
 | pass device, W = 10 mm, L = 0.45 um | about 29,000 um2 | device sizes, twice W (L + 1 um) |
 | other capacitors (buffer, soft-start, VREF decoupling) | 37,300 um2 | device sizes |

@@ -626,3 +626,9 @@ The first build of `layout/ea.tcl` failed DRC on four rule groups in `signoff ru
   dropped. Done: `recal_steps` at tt only, the whole-regulator carry and abort at tt and
   slow_cold, and the carry itself judged at every corner on ldo_core (15 s a run). Not done: a
   tracking bench on ldo_core for `recal_offset`'s 20 samples, and the model's fault at one corner.
+- **The mid-scale decision bench sets the end of CI.** `.ci/run` on a clean clone of 7b42782 took
+  67 min 14 s (spec group 3,300 s). `decision` is one run of 22 whole calibrations in series, and
+  as a row of the project's own it starts once every run of the locked rows has started: 24
+  minutes into the group, for 30 minutes, 7 minutes after every other run had ended. The
+  calibration deck was made about twice as fast for it (Design failures, CI time). Not done: a
+  shorter serial path for it.
