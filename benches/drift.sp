@@ -22,9 +22,8 @@ save v(vref) v(xc.xea.ina) v(v1) v(v1f) v(vout)
 
 * Each temperature end in turn calibrates: the search of the controller, bit 4 first, with both
 * inputs on REFI, the half cell on and the pass gate off as in CAL; a bit is kept when V1 would end
-* above VR. The closed loop at
-* the kept code then gives the residual at the same end and at the other. Every op starts a new plot,
-* so the search's state is kept in shell variables.
+* above VR. The closed loop at the kept code then gives the residual at the same end and at the
+* other. Every op starts a new plot, so the search's state is kept in shell variables.
 foreach t_cal -20 85
   let t_other = 65 - $t_cal
   set t_other = "$&t_other"

@@ -16,6 +16,16 @@ proc finite {value} {
     expr {[string is double -strict $value] && $value == $value && abs($value) < 1e300}
 }
 
+# ONE CALIBRATION
+# A whole-regulator run of the calibration deck in the global cal_deck with a current into V1.
+# Returns its figures trim_code and residual_v.
+proc calibrate {current} {
+    global cal_deck runs
+    incr runs
+    set body [regsub -line {^\.param ios=.*$} $cal_deck ".param ios=$current"]
+    simulate cal$runs $body {trim_code residual_v} 1
+}
+
 # ONE TRIAL
 # trial is a command prefix that takes the offset current in A and returns the figures trim_code
 # and residual_v of one whole calibration. Returns the code and the residual as a pair.

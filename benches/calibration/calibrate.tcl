@@ -5,13 +5,6 @@ set gain_deck [slurp $root/benches/calibration/gain.sp]
 set cal_deck [slurp $root/benches/calibration/cal.sp]
 set runs 0
 
-proc calibrate {current} {
-    global cal_deck runs
-    incr runs
-    set body [regsub -line {^\.param ios=.*$} $cal_deck ".param ios=$current"]
-    return [simulate cal$runs $body {trim_code residual_v} 1]
-}
-
 if {[catch {
     lassign [amplifier [simulate gain $gain_deck {gm lsb_current}]] gm lsb
     set boundary [find_boundary calibrate $lsb]

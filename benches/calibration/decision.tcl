@@ -30,14 +30,6 @@ proc offsets {name points} {
     lmap key $wanted { dict get $figures $key }
 }
 
-# Kept trim code of a whole calibration with a current into V1.
-proc calibrate {current} {
-    global cal_deck runs
-    incr runs
-    set body [regsub -line {^\.param ios=.*$} $cal_deck ".param ios=$current"]
-    dict get [simulate cal$runs $body {trim_code} 1] trim_code
-}
-
 # The header of the draw that a row's sample of this number gets, for every deck from here on.
 proc use_draw {seed} {
     global header base_header work
@@ -52,7 +44,7 @@ proc grid_current {k} {
     expr {($k * $spacing - $zero) / $slope}
 }
 
-proc trial {k} { calibrate [grid_current $k] }
+proc trial {k} { dict get [calibrate [grid_current $k]] trim_code }
 
 if {[catch {
     if {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""} {
